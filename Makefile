@@ -1,0 +1,56 @@
+# gridtrim-pga
+
+CONFIG := signoff/gridtrim.toml
+CORNERS := tt slow_cold fast_hot
+BENCHES := trim_search gain stability bandwidth powerup typ stress startup noise
+SEEDS ?= 20
+IVERILOG ?= iverilog
+PYTHON ?= python3
+
+LOGIC := build/rtl/calctl.vvp
+
+.PHONY: typ corners mc test rtl slow-ramp clean
+
+# whole amplifier on transistors at 27 C: power-up, calibration, 24 dB step
+typ: $(LOGIC)
+	signoff sim $(CONFIG) typ --corner tt
+
+# every bench at each corner, without mismatch
+corners: $(LOGIC)
+	for corner in $(CORNERS); do \
+	  for bench in $(BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; \
+	  done; \
+	done
+
+# every bench at each corner with fixed-seed mismatch
+mc: $(LOGIC)
+	for corner in $(CORNERS); do \
+	  for bench in $(BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner --samples $(SEEDS) || exit 1; \
+	  done; \
+	done
+
+# power-up with a 1 ms VDDA ramp and RST_N high from the start (outside CI)
+slow-ramp: $(LOGIC)
+	for corner in slow_cold fast_hot; do \
+	  signoff sim signoff/slowramp.toml slowramp --corner $$corner || exit 1; \
+	done
+
+rtl: $(LOGIC)
+
+$(LOGIC): rtl/calctl.sv
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -o $@ $<
+
+spice/trimdac.spice: spice/trimdac.py
+	$(PYTHON) $<
+
+test: $(LOGIC)
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,189 @@
+#!/usr/bin/env python3
+"""Trim search replayed on DC operating points, one mismatch sample a run."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+BITS = 7
+MID_CODE = 1 << (BITS - 1)
+FULL_CODE = (1 << BITS) - 1
+GAINS = {0: 1.0, 6: 1.99526, 12: 3.98107, 18: 7.94328, 24: 15.8489}
+RESULT = re.compile(r"^point (\S+)$")
+
+# The open window rails VOUT, and its operating point converges only through
+# optran's supply ramp; a sign needs no more. The closed-loop points carry
+# offsets of tens of uV, so they are solved again to tight tolerances.
+COARSE = "option reltol=1e-4 vntol=1e-6"
+PRECISE = "option reltol=1e-7 vntol=1e-10"
+
+
+def search(above):
+    """Seven decisions MSB first; above(code) is True when VOUT ends above VCM."""
+    code = 0
+    for bit in reversed(range(BITS)):
+        trial = code | (1 << bit)
+        if not above(trial):
+            code = trial
+    return code
+
+
+def worst(values):
+    """The value of largest magnitude, sign kept."""
+    if not values:
+        raise ValueError("no values")
+    return max(values, key=abs)
+
+
+def trim_figures(low, mid, high):
+    """Half-ranges and margin from the input offsets at codes 0, 64 and 127."""
+    if not low < mid < high:
+        raise ValueError(f"trim transfer not monotonic: {low} {mid} {high}")
+    return {
+        "range": min(mid - low, high - mid),
+        "inside": min(-low, high),
+    }
+
+
+def gain_settings(db):
+    return {f"tap{index}": int(setting == db) for index, setting in enumerate(GAINS)}
+
+
+def code_settings(code):
+    return {f"t{bit}": (code >> bit) & 1 for bit in range(BITS)}
+
+
+def deck_text(header, netlist, root):
+    controls = [f"t{bit}" for bit in range(BITS)] + [f"tap{index}" for index in range(len(GAINS))]
+    controls += ["cal", "fb", "cmn", "latch"]
+    lines = [
+        "* trim search replay",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {root}/spice/pga_analog.spice",
+        ".param " + " ".join(f"{name}=0" for name in controls),
+        "VDDA VDDA 0 {vdd}",
+        "VDDD VDDD 0 {vddd}",
+        "VCMS VCMS 0 1.5",
+        "RCM VCMS VCM 10",
+        "RIN VCMS VIN 1k",
+        "CL VOUT 0 5p",
+        "XDUT VIN VCM VOUT VDDA VDDD 0 T0 T1 T2 T3 T4 T5 T6 TAP0 TAP1 TAP2 TAP3 TAP4",
+        "+ CAL FB CMN LATCH CMP BIAS_OK pga_analog",
+    ]
+    lines += [f"V{name.upper()} {name.upper()} 0 {{{name}*vddd}}" for name in controls]
+    lines += [".option reltol=1e-4 itl1=2000 optran=1 1 1 100n 10u 0", ".end", ""]
+    return "\n".join(lines)
+
+
+class Replay:
+    """One ngspice process in pipe mode, so the mismatch draw is the same for every point."""
+
+    def __init__(self, deck, workdir):
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", str(deck)],
+            cwd=workdir,
+            stdin=subprocess.PIPE,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            text=True,
+            bufsize=1,
+        )
+        self.log = []
+
+    def point(self, settings, precise=False):
+        commands = [f"alterparam {name}={value}" for name, value in settings.items()]
+        commands += [
+            "reset",
+            PRECISE if precise else COARSE,
+            "destroy all",
+            "op",
+            "let difference = v(vout) - v(vcm)",
+            'echo "point $&difference"',
+        ]
+        self.process.stdin.write("\n".join(commands) + "\n")
+        self.process.stdin.flush()
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise RuntimeError("ngspice ended early:\n" + "".join(self.log[-30:]))
+            self.log.append(line)
+            lowered = line.lower()
+            if "error" in lowered or "aborted" in lowered or "no convergence" in lowered:
+                raise RuntimeError("ngspice failed: " + line.strip())
+            match = RESULT.match(line.strip())
+            if match:
+                return float(match.group(1))
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait(timeout=60)
+
+
+def replay(point):
+    """Runs the search and the normal-operation checks; point(settings) gives VOUT - VCM."""
+    search_state = {"cal": 1, "fb": 0, "cmn": 1, **gain_settings(None)}
+
+    def above(code):
+        return point({**search_state, **code_settings(code)}) > 0
+
+    final = search(above)
+
+    normal = {"cal": 0, "fb": 0, "cmn": 0}
+    offsets = {}
+    for db, gain in GAINS.items():
+        offsets[db] = point({**normal, **gain_settings(db), **code_settings(final)}, precise=True) / gain
+
+    top = GAINS[24]
+    at24 = {**normal, **gain_settings(24)}
+    transfer = [point({**at24, **code_settings(code)}, precise=True) / top for code in (0, MID_CODE, FULL_CODE)]
+    trim = trim_figures(*transfer)
+    return {
+        "code": final,
+        "offsets": offsets,
+        "untrimmed": transfer[1],
+        "range": trim["range"],
+        "inside": trim["inside"],
+    }
+
+
+def spiceinit():
+    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    root = Path(__file__).resolve().parent.parent
+    (workdir / ".spiceinit").write_text(spiceinit())
+    deck = workdir / "trim_search.sp"
+    deck.write_text(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root))
+
+    session = Replay(deck, workdir)
+    try:
+        result = replay(session.point)
+    finally:
+        session.close()
+        (workdir / "ngspice.log").write_text("".join(session.log))
+
+    print(f"final_code = {result['code']}")
+    for db, offset in result["offsets"].items():
+        print(f"offset_{db}db_uv = {offset * 1e6:.2f}")
+    print(f"offset_uv = {abs(worst(list(result['offsets'].values()))) * 1e6:.2f}")
+    print(f"untrimmed_uv = {result['untrimmed'] * 1e6:.2f}")
+    print(f"range_mv = {result['range'] * 1e3:.4f}")
+    print(f"inside_uv = {result['inside'] * 1e6:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, KeyError, OSError, subprocess.TimeoutExpired) as failure:
+        print(f"trim_search failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,74 @@
+* gridtrim-pga op amp: npn13G2 pair, class-AB output, tracking Miller nulling
+.subckt opamp INP INN OUT VDDA VSS NB PB NC PC TRIML TRIMR
+
+* input pair, four unit npn13G2 a side in common centroid
+* one unit a side would give 3.7 mV offset sigma from the 10% area spread, four give about 1.9 mV
+XQP1 CP INP E VSS npn13G2
+XQN1 CN INN E VSS npn13G2
+XQN2 CN INN E VSS npn13G2
+XQP2 CP INP E VSS npn13G2
+XQN3 CN INN E VSS npn13G2
+XQP3 CP INP E VSS npn13G2
+XQP4 CP INP E VSS npn13G2
+XQN4 CN INN E VSS npn13G2
+
+* tail, 10 uA PTAT from the bias so gm = Ic/VT holds over temperature
+* no cascode: E sits only 0.7 V above VSS at slow_cold
+XMT E NB VSS VSS sg13_hv_nmos w=20u l=2u
+
+* cascode gate follows E by two diode drops, so VCE is one VGS (0.6 to 0.8 V)
+XMGS VG PB VDDA VDDA sg13_hv_pmos w=4u l=2u
+XMGB VG VG Y VSS sg13_hv_nmos w=2u l=1u
+XMGA Y Y E VSS sg13_hv_nmos w=2u l=2u
+* returns the 1 uA of the level shift so the pair keeps its 10 uA
+XMGR E NB VSS VSS sg13_hv_nmos w=2u l=2u
+
+* collector cascodes, 5 uA each at the density of XMGB
+XMCP TRIML VG CP VSS sg13_hv_nmos w=10u l=1u
+XMCN TRIMR VG CN VSS sg13_hv_nmos w=10u l=1u
+
+* 0.3 uA bleeds keep each cascode on when its npn is cut off by overdrive
+XMBP CP NB VSS VSS sg13_hv_nmos w=0.6u l=2u
+XMBN CN NB VSS VSS sg13_hv_nmos w=0.6u l=2u
+
+* degenerated mirror load, diode on the INN side so TRIML falls as INP rises
+* 20 kOhm drops 0.1 V and makes the load offset PTAT like the pair's
+XRLN VDDA SN VDDA rppd w=0.5u l=38u
+XRLP VDDA SP VDDA rppd w=0.5u l=38u
+XMLN TRIMR TRIMR SN VDDA sg13_hv_pmos w=20u l=4u
+XMLP TRIML TRIMR SP VDDA sg13_hv_pmos w=20u l=4u
+
+* class-AB control currents, source into the PMOS gate and sink from the NMOS gate
+XMSP TRIML PB VDDA VDDA sg13_hv_pmos w=20u l=2u
+XMSN NG NB VSS VSS sg13_hv_nmos w=10u l=2u
+
+* replica stacks at 2 uA, every device at the density of its output device
+* VBP and VBN bias both the floating pair and the nulling devices
+XMRS VBN PB VDDA VDDA sg13_hv_pmos w=8u l=2u
+XMRN2 VBN VBN N1 VSS sg13_hv_nmos w=2u l=0.5u
+XMRN1 N1 N1 VSS VSS sg13_hv_nmos w=2u l=0.5u
+XMRK VBP NB VSS VSS sg13_hv_nmos w=4u l=2u
+XMRP2 VBP VBP P1 VDDA sg13_hv_pmos w=4u l=0.5u
+XMRP1 P1 P1 VDDA VDDA sg13_hv_pmos w=4u l=0.5u
+
+* floating class-AB pair, 2.5 uA each at rest
+XMA TRIML VBN NG VSS sg13_hv_nmos w=2.5u l=0.5u
+XMB NG VBP TRIML VDDA sg13_hv_pmos w=5u l=0.5u
+
+* output devices, 40 uA at rest (20 times the replicas)
+XMPO OUT TRIML VDDA VDDA sg13_hv_pmos w=80u l=0.5u ng=8
+XMNO OUT NG VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4
+
+* Miller capacitors, one per output device, each through its nulling device
+* the nulling gate sits one replica VGS beyond the node it connects, so its
+* overdrive is that of the output device and Rz follows 1/gm over corners
+XMZP TRIML VBP ZP VDDA sg13_hv_pmos w=20u l=0.5u ng=2
+XCCP ZP OUT cap_cmim w=36u l=36u
+XMZN NG VBN ZN VSS sg13_hv_nmos w=10u l=0.5u
+XCCN ZN OUT cap_cmim w=36u l=36u
+
+* wire loads on the high-impedance nodes
+XWPG TRIML VSS cparasitic c=20f
+XWNG NG VSS cparasitic c=20f
+XWE E VSS cparasitic c=10f
+.ends opamp
