@@ -34,10 +34,11 @@ XFS1 VB NB VSS VSS sg13_hv_nmos w=2u l=2u
 XFS2 VB NB VSS VSS sg13_hv_nmos w=2u l=2u
 
 * NB, a replica of the unit sink under its cascode
+* drawn 6u by 6u for its flicker noise, which every NB-fed source copies
 XPN vn1 PB VDDA VDDA sg13_hv_pmos w=4u l=2u
 XPNC NB PC vn1 VDDA sg13_hv_pmos w=4u l=1u
 XNNC NB NC vn2 VSS sg13_hv_nmos w=2u l=1u
-XNN vn2 NB VSS VSS sg13_hv_nmos w=2u l=2u
+XNN vn2 NB VSS VSS sg13_hv_nmos w=6u l=6u
 
 * NC, cascode replica over a triode device
 * The triode drop follows the unit sink's saturation voltage with about

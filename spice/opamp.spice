@@ -28,8 +28,9 @@ XMCP TRIML VG CP VSS sg13_hv_nmos w=10u l=1u
 XMCN TRIMR VG CN VSS sg13_hv_nmos w=10u l=1u
 
 * 0.3 uA bleeds keep each cascode on when its npn is cut off by overdrive
-XMBP CP NB VSS VSS sg13_hv_nmos w=0.6u l=2u
-XMBN CN NB VSS VSS sg13_hv_nmos w=0.6u l=2u
+* long, because their flicker noise lands straight on the collectors
+XMBP CP NB VSS VSS sg13_hv_nmos w=1.2u l=4u
+XMBN CN NB VSS VSS sg13_hv_nmos w=1.2u l=4u
 
 * degenerated mirror load, diode on the INN side so TRIML falls as INP rises
 * 20 kOhm drops 0.1 V and makes the load offset PTAT like the pair's
@@ -38,9 +39,11 @@ XRLP VDDA SP VDDA rppd w=0.5u l=38u
 XMLN TRIMR TRIMR SN VDDA sg13_hv_pmos w=20u l=4u
 XMLP TRIML TRIMR SP VDDA sg13_hv_pmos w=20u l=4u
 
-* class-AB control currents, source into the PMOS gate and sink from the NMOS gate
-XMSP TRIML PB VDDA VDDA sg13_hv_pmos w=20u l=2u
-XMSN NG NB VSS VSS sg13_hv_nmos w=10u l=2u
+* class-AB control currents, 2.5 uA into the PMOS gate and out of the NMOS gate
+* Their noise reaches the first-stage output unshared, so they are kept small
+* and long, for their flicker noise.
+XMSP TRIML PB VDDA VDDA sg13_hv_pmos w=20u l=4u
+XMSN NG NB VSS VSS sg13_hv_nmos w=15u l=6u
 
 * replica stacks at 2 uA, every device at the density of its output device
 * VBP and VBN bias both the floating pair and the nulling devices
@@ -51,9 +54,9 @@ XMRK VBP NB VSS VSS sg13_hv_nmos w=4u l=2u
 XMRP2 VBP VBP P1 VDDA sg13_hv_pmos w=4u l=0.5u
 XMRP1 P1 P1 VDDA VDDA sg13_hv_pmos w=4u l=0.5u
 
-* floating class-AB pair, 2.5 uA each at rest
-XMA TRIML VBN NG VSS sg13_hv_nmos w=2.5u l=0.5u
-XMB NG VBP TRIML VDDA sg13_hv_pmos w=5u l=0.5u
+* floating class-AB pair, 1.25 uA each at rest
+XMA TRIML VBN NG VSS sg13_hv_nmos w=1.25u l=0.5u
+XMB NG VBP TRIML VDDA sg13_hv_pmos w=2.5u l=0.5u
 
 * output devices, 40 uA at rest (20 times the replicas)
 XMPO OUT TRIML VDDA VDDA sg13_hv_pmos w=80u l=0.5u ng=8
