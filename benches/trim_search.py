@@ -13,10 +13,8 @@ FULL_CODE = (1 << BITS) - 1
 GAINS = {0: 1.0, 6: 1.99526, 12: 3.98107, 18: 7.94328, 24: 15.8489}
 RESULT = re.compile(r"^point (\S+)$")
 
-# The open window rails VOUT, and its operating point converges only through
-# optran's supply ramp; a sign needs no more. The closed-loop points carry
-# offsets of tens of uV, so they are solved again to tight tolerances.
-COARSE = "option reltol=1e-4 vntol=1e-6"
+# Every point is solved to tight tolerances: offsets of tens of uV ride on
+# 1.5 V nodes. optran's supply ramp in the deck helps the first solution.
 PRECISE = "option reltol=1e-7 vntol=1e-10"
 
 
@@ -93,11 +91,11 @@ class Replay:
         )
         self.log = []
 
-    def point(self, settings, precise=False):
+    def point(self, settings):
         commands = [f"alterparam {name}={value}" for name, value in settings.items()]
         commands += [
             "reset",
-            PRECISE if precise else COARSE,
+            PRECISE,
             "destroy all",
             "op",
             "let difference = v(vout) - v(vcm)",
@@ -125,8 +123,14 @@ class Replay:
 
 
 def replay(point):
-    """Runs the search and the normal-operation checks; point(settings) gives VOUT - VCM."""
-    search_state = {"cal": 1, "fb": 0, "cmn": 1, **gain_settings(None)}
+    """Runs the search and the normal-operation checks; point(settings) gives VOUT - VCM.
+
+    A decision is taken as the sign of VOUT - VCM in the unity reset that opens
+    each decision (CAL and FB on): the open window only integrates that offset
+    away from VCM, and an open-loop operating point of the whole amplifier
+    does not converge reliably with VOUT on a rail.
+    """
+    search_state = {"cal": 1, "fb": 1, "cmn": 0, **gain_settings(None)}
 
     def above(code):
         return point({**search_state, **code_settings(code)}) > 0
@@ -136,11 +140,11 @@ def replay(point):
     normal = {"cal": 0, "fb": 0, "cmn": 0}
     offsets = {}
     for db, gain in GAINS.items():
-        offsets[db] = point({**normal, **gain_settings(db), **code_settings(final)}, precise=True) / gain
+        offsets[db] = point({**normal, **gain_settings(db), **code_settings(final)}) / gain
 
     top = GAINS[24]
     at24 = {**normal, **gain_settings(24)}
-    transfer = [point({**at24, **code_settings(code)}, precise=True) / top for code in (0, MID_CODE, FULL_CODE)]
+    transfer = [point({**at24, **code_settings(code)}) / top for code in (0, MID_CODE, FULL_CODE)]
     trim = trim_figures(*transfer)
     return {
         "code": final,

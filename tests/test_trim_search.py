@@ -69,15 +69,15 @@ def test_trim_figures_reject_a_reversed_transfer():
         trim_search.trim_figures(0.015, 0.0, -0.015)
 
 
-def amplifier(offset, lsb, open_gain=1e4):
+def amplifier(offset, lsb):
     """VOUT - VCM of an ideal amplifier with trim, centring cell and the five gains."""
 
-    def point(settings, precise=False):
+    def point(settings):
         code = sum(settings[f"t{bit}"] << bit for bit in range(7))
         trimmed = offset + lsb * (code - 64)
         if settings["cal"]:
-            assert settings["cmn"] == 1 and settings["fb"] == 0
-            return open_gain * (trimmed - 0.5 * lsb)
+            assert settings["fb"] == 1 and settings["cmn"] == 0
+            return trimmed - 0.5 * lsb
         taps = [settings[f"tap{index}"] for index in range(5)]
         assert sum(taps) == 1
         return list(trim_search.GAINS.values())[taps.index(1)] * trimmed
