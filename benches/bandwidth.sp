@@ -7,6 +7,9 @@ VSIG SIG VCMS dc 0 ac 1
 RIN SIG VIN 1k
 
 .control
+* Newton, gmin and source stepping all stall at slow_cold on the shifters'
+* latches; a 50 us transient from zero finds the operating point.
+optran 0 0 0 10n 50u 0
 ac dec 40 1k 100meg
 let gain_db = db(v(vout)/v(sig, vcms))
 let flat = gain_db[0]

@@ -8,6 +8,9 @@ VSIG SIG VCMS dc 0 ac 1
 RIN SIG VIN 1k noisy=0
 
 .control
+* Newton, gmin and source stepping all stall at slow_cold on the shifters'
+* latches; a 50 us transient from zero finds the operating point.
+optran 0 0 0 10n 50u 0
 noise v(vout) VSIG lin 1 10k 10k
 setplot noise1
 let en_nv = inoise_spectrum * 1e9

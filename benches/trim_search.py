@@ -13,9 +13,11 @@ FULL_CODE = (1 << BITS) - 1
 GAINS = {0: 1.0, 6: 1.99526, 12: 3.98107, 18: 7.94328, 24: 15.8489}
 RESULT = re.compile(r"^point (\S+)$")
 
-# Every point is solved to tight tolerances: offsets of tens of uV ride on
-# 1.5 V nodes. optran's supply ramp in the deck helps the first solution.
-PRECISE = "option reltol=1e-7 vntol=1e-10"
+# Each point is the end of a 20 us transient from zero with the supplies
+# ramped in 1 us. Newton, gmin and source stepping all stall at slow_cold on
+# the shifters' latches; at tt the end of the transient equals the operating
+# point to 1 nV, and the loop has settled to 0.1 uV by 15 us.
+SETTLE = "tran 50n 20u uic"
 
 
 def search(above):
@@ -62,8 +64,8 @@ def deck_text(header, netlist, root):
         f".include {netlist}",
         f".include {root}/spice/pga_analog.spice",
         ".param " + " ".join(f"{name}=0" for name in controls),
-        "VDDA VDDA 0 {vdd}",
-        "VDDD VDDD 0 {vddd}",
+        "VDDA VDDA 0 pwl(0 0 1u {vdd})",
+        "VDDD VDDD 0 pwl(0 0 1u {vddd})",
         "VCMS VCMS 0 1.5",
         "RCM VCMS VCM 10",
         "RIN VCMS VIN 1k",
@@ -72,7 +74,7 @@ def deck_text(header, netlist, root):
         "+ CAL FB CMN LATCH CMP BIAS_OK pga_analog",
     ]
     lines += [f"V{name.upper()} {name.upper()} 0 {{{name}*vddd}}" for name in controls]
-    lines += [".option reltol=1e-4 itl1=2000 optran=1 1 1 100n 10u 0", ".end", ""]
+    lines += [".option method=gear reltol=1e-4 vntol=1e-9 abstol=1e-15", ".end", ""]
     return "\n".join(lines)
 
 
@@ -95,10 +97,10 @@ class Replay:
         commands = [f"alterparam {name}={value}" for name, value in settings.items()]
         commands += [
             "reset",
-            PRECISE,
             "destroy all",
-            "op",
-            "let difference = v(vout) - v(vcm)",
+            SETTLE,
+            "let last = length(v(vout)) - 1",
+            "let difference = v(vout)[last] - v(vcm)[last]",
             'echo "point $&difference"',
         ]
         self.process.stdin.write("\n".join(commands) + "\n")

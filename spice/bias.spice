@@ -15,15 +15,17 @@ XN1C A A c1 VSS sg13_hv_nmos w=4u l=1u
 XN2C PB A c2 VSS sg13_hv_nmos w=4u l=1u
 
 * delta-VBE pair, one unit against eight
-XQ1 c1 VB VSS VSS npn13G2
-XQ2A c2 VB e2 VSS npn13G2
-XQ2B c2 VB e2 VSS npn13G2
-XQ2C c2 VB e2 VSS npn13G2
-XQ2D c2 VB e2 VSS npn13G2
-XQ2E c2 VB e2 VSS npn13G2
-XQ2F c2 VB e2 VSS npn13G2
-XQ2G c2 VB e2 VSS npn13G2
-XQ2H c2 VB e2 VSS npn13G2
+* self-heating off: a few uW rise a device by 0.02 K, and the model's
+* thermal node returns NaN at -40 C
+XQ1 c1 VB VSS VSS npn13G2 selft=0
+XQ2A c2 VB e2 VSS npn13G2 selft=0
+XQ2B c2 VB e2 VSS npn13G2 selft=0
+XQ2C c2 VB e2 VSS npn13G2 selft=0
+XQ2D c2 VB e2 VSS npn13G2 selft=0
+XQ2E c2 VB e2 VSS npn13G2 selft=0
+XQ2F c2 VB e2 VSS npn13G2 selft=0
+XQ2G c2 VB e2 VSS npn13G2 selft=0
+XQ2H c2 VB e2 VSS npn13G2 selft=0
 * about 56 kohm, VT*ln8 across it for 1.0 uA at 27 C
 XR e2 VSS VSS rppd w=1u l=215.5u b=0
 

@@ -1,6 +1,8 @@
 * comparator: clocked sense comparator, PMOS-input preamplifier and latch
 .subckt comparator OUT VCM CLKH Q QB VDDA VSS NB PB
 
+* NB is not used, because the preamplifier loads are self-biased diodes.
+
 * preamplifier tail, 3 uA from PB
 XMT1 TAIL PB VDDA VDDA sg13_hv_pmos w=4u l=2u
 XMT2 TAIL PB VDDA VDDA sg13_hv_pmos w=4u l=2u

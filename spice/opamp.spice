@@ -2,24 +2,28 @@
 .subckt opamp INP INN OUT VDDA VSS NB PB NC PC TRIML TRIMR
 
 * input pair, four unit npn13G2 a side in common centroid
+* self-heating off: a few uW rise a device by 0.02 K, and the model's
+* thermal node returns NaN at -40 C
 * one unit a side would give 3.7 mV offset sigma from the 10% area spread, four give about 1.9 mV
-XQP1 CP INP E VSS npn13G2
-XQN1 CN INN E VSS npn13G2
-XQN2 CN INN E VSS npn13G2
-XQP2 CP INP E VSS npn13G2
-XQN3 CN INN E VSS npn13G2
-XQP3 CP INP E VSS npn13G2
-XQP4 CP INP E VSS npn13G2
-XQN4 CN INN E VSS npn13G2
+XQP1 CP INP E VSS npn13G2 selft=0
+XQN1 CN INN E VSS npn13G2 selft=0
+XQN2 CN INN E VSS npn13G2 selft=0
+XQP2 CP INP E VSS npn13G2 selft=0
+XQN3 CN INN E VSS npn13G2 selft=0
+XQP3 CP INP E VSS npn13G2 selft=0
+XQP4 CP INP E VSS npn13G2 selft=0
+XQN4 CN INN E VSS npn13G2 selft=0
 
 * tail, 10 uA PTAT from the bias so gm = Ic/VT holds over temperature
 * no cascode: E sits only 0.7 V above VSS at slow_cold
 XMT E NB VSS VSS sg13_hv_nmos w=20u l=2u
 
-* cascode gate follows E by two diode drops, so VCE is one VGS (0.6 to 0.8 V)
+* cascode gate follows E by two diode drops, so VCE is one VGS (0.5 to 0.7 V)
+* XMGA is wide to keep that VGS low: the collector of a cut-off input lags E
+* when INN jumps during a gain change, and VCE peaks 0.6 V above its rest value
 XMGS VG PB VDDA VDDA sg13_hv_pmos w=4u l=2u
 XMGB VG VG Y VSS sg13_hv_nmos w=2u l=1u
-XMGA Y Y E VSS sg13_hv_nmos w=2u l=2u
+XMGA Y Y E VSS sg13_hv_nmos w=8u l=1u
 * returns the 1 uA of the level shift so the pair keeps its 10 uA
 XMGR E NB VSS VSS sg13_hv_nmos w=2u l=2u
 
@@ -65,10 +69,11 @@ XMNO OUT NG VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4
 * Miller capacitors, one per output device, each through its nulling device
 * the nulling gate sits one replica VGS beyond the node it connects, so its
 * overdrive is that of the output device and Rz follows 1/gm over corners
+* 1.44 pF each sets GBW near 9 MHz at tt and 6 MHz at slow_cold
 XMZP TRIML VBP ZP VDDA sg13_hv_pmos w=20u l=0.5u ng=2
-XCCP ZP OUT cap_cmim w=36u l=36u
+XCCP ZP OUT cap_cmim w=31u l=31u
 XMZN NG VBN ZN VSS sg13_hv_nmos w=10u l=0.5u
-XCCN ZN OUT cap_cmim w=36u l=36u
+XCCN ZN OUT cap_cmim w=31u l=31u
 
 * wire loads on the high-impedance nodes
 XWPG TRIML VSS cparasitic c=20f
