@@ -34,7 +34,8 @@ mc: $(LOGIC)
 # power-up with a 1 ms VDDA ramp and RST_N high from the start (outside CI)
 slow-ramp: $(LOGIC)
 	for corner in slow_cold fast_hot; do \
-	  signoff sim signoff/slowramp.toml slowramp --corner $$corner || exit 1; \
+	  signoff sim benches/slowramp.toml slowramp --corner $$corner --samples 0 \
+	    --out build/slowramp/$$corner || exit 1; \
 	done
 
 rtl: $(LOGIC)

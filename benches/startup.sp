@@ -6,6 +6,15 @@
 VDD VDDA 0 DC {vdd} PWL(0 0 {tramp} {vdd})
 Xbias VDDA 0 NB PB NC PC BIAS_OK bias
 
+* the blocks the bias feeds in the amplifier, in their reset state: their
+* gate area (the trim DAC's 128 sources on PB and PC) sets the start-up time
+Xopamp VCMS OUT OUT VDDA 0 NB PB NC PC TRIML TRIMR opamp
+VCMS VCMS 0 1.5
+Xtrimdac TRIML TRIMR 0 0 0 0 0 0 VDDA VDDA VDDA VDDA VDDA VDDA VDDA 0
++ 0 VDDA PB PC VDDA 0 trimdac
+Xcomparator OUT VCMS 0 Q QB VDDA 0 NB PB comparator
+CL OUT 0 5p
+
 * one unit sink and one unit source, as the other blocks use them
 XSINK sd NB 0 0 sg13_hv_nmos w=2u l=2u
 XSINKC sdc NC sd 0 sg13_hv_nmos w=2u l=1u

@@ -11,13 +11,15 @@ BITS = 7
 MID_CODE = 1 << (BITS - 1)
 FULL_CODE = (1 << BITS) - 1
 GAINS = {0: 1.0, 6: 1.99526, 12: 3.98107, 18: 7.94328, 24: 15.8489}
-RESULT = re.compile(r"^point (\S+)$")
+RESULT = re.compile(r"^point (\S+) (\S+)$")
 
 # Each point is the end of a 20 us transient from zero with the supplies
 # ramped in 1 us. Newton, gmin and source stepping all stall at slow_cold on
 # the shifters' latches; at tt the end of the transient equals the operating
-# point to 1 nV, and the loop has settled to 0.1 uV by 15 us.
+# point to 1 nV. The bias starts by 4 us at every corner, and a point whose
+# VOUT - VCM still moves by more than SETTLED_V over the last 5 us fails.
 SETTLE = "tran 50n 20u uic"
+SETTLED_V = 1e-6
 
 
 def search(above):
@@ -99,9 +101,12 @@ class Replay:
             "reset",
             "destroy all",
             SETTLE,
-            "let last = length(v(vout)) - 1",
-            "let difference = v(vout)[last] - v(vcm)[last]",
-            'echo "point $&difference"',
+            "let d = v(vout) - v(vcm)",
+            "meas tran early find d at=15u",
+            "let last = length(d) - 1",
+            "let difference = d[last]",
+            "let drift = d[last] - early",
+            'echo "point $&difference $&drift"',
         ]
         self.process.stdin.write("\n".join(commands) + "\n")
         self.process.stdin.flush()
@@ -115,7 +120,10 @@ class Replay:
                 raise RuntimeError("ngspice failed: " + line.strip())
             match = RESULT.match(line.strip())
             if match:
-                return float(match.group(1))
+                value, drift = float(match.group(1)), float(match.group(2))
+                if abs(drift) > SETTLED_V:
+                    raise RuntimeError(f"point not settled: VOUT - VCM moved {drift:.3g} V in the last 5 us")
+                return value
 
     def close(self):
         if self.process.poll() is None:

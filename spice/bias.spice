@@ -65,10 +65,11 @@ XSU1 su1 su1 VDDA VDDA sg13_hv_pmos w=2u l=1u
 XSU2 su2 su2 su1 su1 sg13_hv_pmos w=2u l=1u
 XSU X VSS su2 su2 sg13_hv_pmos w=0.5u l=40u
 XSD X NB VSS VSS sg13_hv_nmos w=2u l=2u
-* Long kick devices: a stronger kick overshoots A and lifts the collectors
-* above 1.5 V when a stalled core restarts.
-XSB PB X VSS VSS sg13_hv_nmos w=0.5u l=200u
-XSC PC X VSS VSS sg13_hv_nmos w=0.5u l=200u
+* Kick devices, long enough to limit the overshoot of A (collectors 1.05 V
+* at most), short enough to pull the several pF on PB and PC (the trim DAC's
+* 128 sources) down in 3.4 us at slow_cold; 200 um took 20 us.
+XSB PB X VSS VSS sg13_hv_nmos w=0.5u l=20u
+XSC PC X VSS VSS sg13_hv_nmos w=0.5u l=20u
 
 * monitor reference, VBE plus a PTAT drop (about 1.09 V, flat within 10 mV)
 XPR vr1 PB VDDA VDDA sg13_hv_pmos w=4u l=2u

@@ -121,6 +121,16 @@ def test_ngspice_point_known_answer(tmp_path):
         session.close()
 
 
+def test_ngspice_point_unsettled_fails(tmp_path):
+    deck = write_deck(tmp_path, (CASES / "replay_unsettled.sp").read_text())
+    session = trim_search.Replay(deck, tmp_path)
+    try:
+        with pytest.raises(RuntimeError, match="not settled"):
+            session.point({"scale": 1})
+    finally:
+        session.close()
+
+
 def test_ngspice_point_garbled_deck_fails(tmp_path):
     deck = write_deck(tmp_path, (CASES / "replay_garbled.sp").read_text())
     session = trim_search.Replay(deck, tmp_path)
