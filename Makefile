@@ -9,7 +9,7 @@ PYTHON ?= python3
 
 LOGIC := build/rtl/calctl.vvp
 
-.PHONY: typ corners mc test rtl slow-ramp clean
+.PHONY: typ corners mc test rtl slow-ramp datasheet clean
 
 # whole amplifier on transistors at 27 C: power-up, calibration, 24 dB step
 typ: $(LOGIC)
@@ -37,6 +37,10 @@ slow-ramp: $(LOGIC)
 	  signoff sim benches/slowramp.toml slowramp --corner $$corner --samples 0 \
 	    --out build/slowramp/$$corner || exit 1; \
 	done
+
+# datasheet curves and waveforms at tt into doc/*.png (outside CI)
+datasheet: $(LOGIC)
+	$(PYTHON) doc/plots.py
 
 rtl: $(LOGIC)
 

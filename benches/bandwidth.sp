@@ -7,16 +7,37 @@ VSIG SIG VCMS dc 0 ac 1
 RIN SIG VIN 1k
 
 .control
-* Newton, gmin and source stepping all stall at slow_cold on the shifters'
-* latches; a 50 us transient from zero finds the operating point.
-optran 0 0 0 10n 50u 0
+* The DC solution fails now and then under mismatch, and ngspice's transient
+* fallback leaves an unsettled state (Design failures, "AC operating point
+* from a transient"). The fallback is off, and a failed analysis is run again
+* with other pivoting and gmin. A third failure leaves the figure empty.
+optran 1 1 1 0 10u 0
 ac dec 40 1k 100meg
+strcmp failed $curplot const
+if $failed = 0
+  option pivrel=0.1
+  ac dec 40 1k 100meg
+  option pivrel=1e-2
+end
+strcmp failed $curplot const
+if $failed = 0
+  option gmin=1e-14 pivrel=1e-3
+  ac dec 40 1k 100meg
+  option gmin=1e-15 pivrel=1e-2
+end
 let gain_db = db(v(vout)/v(sig, vcms))
 let flat = gain_db[0]
 let corner_db = flat - 3
 meas ac f3db when gain_db = corner_db fall = 1
 let bw24_khz = f3db / 1000
 echo "flat_db = $&flat"
-echo "bw24_khz = $&bw24_khz"
+
+* an operating point off its conducting state has given plausible-looking
+* curves, so the bandwidth is printed only where the flat gain is 24 dB
+if abs(flat - 24) lt 0.2
+  echo "bw24_khz = $&bw24_khz"
+else
+  echo "flat gain off 24 dB, no bandwidth printed"
+end
 .endc
 .end

@@ -27,7 +27,8 @@ VG0 G0 0 0
 XDUT VIN VCM VOUT VDDA VDDD 0 CLK RST_N G0 G1 G2 READY gridtrim
 .model calctl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/calctl.vvp"]
 
-.option method=gear reltol=1e-4
+* trapezoidal: with Gear the bias core's npn stopped the fast_hot, 3.0 V run at 22 us
+.option method=trap reltol=1e-4
 .save v(vout) v(vcm) v(ready) i(vsig)
 + v(xdut.xanalog.xopamp.cp) v(xdut.xanalog.xopamp.cn) v(xdut.xanalog.xopamp.e)
 + v(xdut.xanalog.inp) v(xdut.xanalog.inn)

@@ -18,8 +18,13 @@ RESULT = re.compile(r"^point (\S+) (\S+)$")
 # the shifters' latches; at tt the end of the transient equals the operating
 # point to 1 nV. The bias starts by 4 us at every corner, and a point whose
 # VOUT - VCM still moves by more than SETTLED_V over the last 5 us fails.
-SETTLE = "tran 50n 20u uic"
+# The bias core's npn model stops some transients with "timestep too small"
+# during the start-up kick on the 1 us supply ramp (6 of 60 runs of the first
+# sign-off run; the same point fails again in a fresh process). A point that
+# fails is run again on slower ramps, and fails for good if those fail too.
+SETTLES = (("tran 50n 20u uic", "1u"), ("tran 50n 20u uic", "3u"), ("tran 50n 20u uic", "5u"))
 SETTLED_V = 1e-6
+END_MARK = "end of point"
 
 
 def search(above):
@@ -65,9 +70,9 @@ def deck_text(header, netlist, root):
         f".include {header}",
         f".include {netlist}",
         f".include {root}/spice/pga_analog.spice",
-        ".param " + " ".join(f"{name}=0" for name in controls),
-        "VDDA VDDA 0 pwl(0 0 1u {vdd})",
-        "VDDD VDDD 0 pwl(0 0 1u {vddd})",
+        ".param " + " ".join(f"{name}=0" for name in controls) + " tramp=1u",
+        "VDDA VDDA 0 pwl(0 0 {tramp} {vdd})",
+        "VDDD VDDD 0 pwl(0 0 {tramp} {vddd})",
         "VCMS VCMS 0 1.5",
         "RCM VCMS VCM 10",
         "RIN VCMS VIN 1k",
@@ -83,7 +88,9 @@ def deck_text(header, netlist, root):
 class Replay:
     """One ngspice process in pipe mode, so the mismatch draw is the same for every point."""
 
-    def __init__(self, deck, workdir):
+    def __init__(self, deck, workdir, settles=SETTLES):
+        self.settles = settles
+        self.log = []
         self.process = subprocess.Popen(
             ["ngspice", "-p", str(deck)],
             cwd=workdir,
@@ -93,37 +100,61 @@ class Replay:
             text=True,
             bufsize=1,
         )
-        self.log = []
 
     def point(self, settings):
+        failures = []
+        for settle in self.settles:
+            value, failure = self.settle(settings, settle)
+            if failure is None:
+                return value
+            failures.append(f"{' with ramp '.join(settle)}: {failure}")
+        raise RuntimeError("ngspice failed: " + "; ".join(failures))
+
+    def settle(self, settings, settle):
+        """One run of the point; returns (value, None) or (None, the first failure line)."""
+        command, ramp = settle
         commands = [f"alterparam {name}={value}" for name, value in settings.items()]
         commands += [
+            f"alterparam tramp={ramp}",
             "reset",
             "destroy all",
-            SETTLE,
+            command,
             "let d = v(vout) - v(vcm)",
             "meas tran early find d at=15u",
             "let last = length(d) - 1",
             "let difference = d[last]",
             "let drift = d[last] - early",
             'echo "point $&difference $&drift"',
+            f'echo "{END_MARK}"',
         ]
         self.process.stdin.write("\n".join(commands) + "\n")
         self.process.stdin.flush()
+
+        # read to the end mark, so a failed run leaves nothing for the next one
+        failure = None
+        result = None
         while True:
             line = self.process.stdout.readline()
             if not line:
                 raise RuntimeError("ngspice ended early:\n" + "".join(self.log[-30:]))
             self.log.append(line)
-            lowered = line.lower()
-            if "error" in lowered or "aborted" in lowered or "no convergence" in lowered:
-                raise RuntimeError("ngspice failed: " + line.strip())
-            match = RESULT.match(line.strip())
+            stripped = line.strip()
+            if stripped == END_MARK:
+                break
+            lowered = stripped.lower()
+            if failure is None and ("error" in lowered or "aborted" in lowered or "no convergence" in lowered):
+                failure = stripped
+            match = RESULT.match(stripped)
             if match:
-                value, drift = float(match.group(1)), float(match.group(2))
-                if abs(drift) > SETTLED_V:
-                    raise RuntimeError(f"point not settled: VOUT - VCM moved {drift:.3g} V in the last 5 us")
-                return value
+                result = float(match.group(1)), float(match.group(2))
+        if failure is not None:
+            return None, failure
+        if result is None:
+            return None, "no result printed"
+        value, drift = result
+        if abs(drift) > SETTLED_V:
+            raise RuntimeError(f"point not settled: VOUT - VCM moved {drift:.3g} V in the last 5 us")
+        return value, None
 
     def close(self):
         if self.process.poll() is None:

@@ -131,6 +131,28 @@ def test_ngspice_point_unsettled_fails(tmp_path):
         session.close()
 
 
+def test_ngspice_point_retries_a_failed_run(tmp_path):
+    deck = write_deck(tmp_path, (CASES / "replay_divider.sp").read_text())
+    settles = (("tran 0 20u", "1u"), ("tran 50n 20u uic", "1u"))
+    session = trim_search.Replay(deck, tmp_path, settles)
+    try:
+        assert session.point({"scale": 1}) == pytest.approx(0.6, abs=1e-6)
+        assert session.point({"scale": 2}) == pytest.approx(1.2, abs=1e-6)
+    finally:
+        session.close()
+
+
+def test_ngspice_point_failing_twice_fails(tmp_path):
+    deck = write_deck(tmp_path, (CASES / "replay_divider.sp").read_text())
+    settles = (("tran 0 20u", "1u"), ("tran 0 20u", "1u"))
+    session = trim_search.Replay(deck, tmp_path, settles)
+    try:
+        with pytest.raises(RuntimeError, match="ngspice failed"):
+            session.point({"scale": 1})
+    finally:
+        session.close()
+
+
 def test_ngspice_point_garbled_deck_fails(tmp_path):
     deck = write_deck(tmp_path, (CASES / "replay_garbled.sp").read_text())
     session = trim_search.Replay(deck, tmp_path)

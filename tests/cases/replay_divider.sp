@@ -1,5 +1,5 @@
 * replay known answer: VOUT - VCM = 0.6 V times scale
-.param scale=1
+.param scale=1 tramp=1u
 V1 top 0 {2*scale}
 R1 top vout 2k
 R2 vout 0 3k

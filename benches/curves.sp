@@ -1,4 +1,4 @@
-* gridtrim-pga gain error at 1 kHz, each of the five settings
+* gridtrim-pga closed-loop response at each gain setting, for the datasheet
 .include spice/pga_analog.spice
 .include benches/fixture.spice
 
@@ -6,10 +6,6 @@ VSIG SIG VCMS dc 0 ac 1
 RIN SIG VIN 1k
 
 .control
-* Newton, gmin and source stepping all stall at slow_cold on the shifters'
-* latches; a 50 us transient from zero finds the operating point.
-optran 0 0 0 10n 50u 0
-let nominal = vector(5) * 6
 let setting = 0
 while setting < 5
   alterparam tap0 = 0
@@ -33,12 +29,26 @@ while setting < 5
     alterparam tap4 = 1
   end
   reset
-  ac lin 1 1k 1k
+  ac dec 20 1k 100meg
   let gain_db = db(v(vout)/v(sig, vcms))
-  let target = nominal[setting]
-  let error_now = abs(gain_db - target)
-  echo "setting_db = $&target"
-  echo "error_db = $&error_now"
+  let flat_db = gain_db[0]
+  echo "flat_db = $&flat_db"
+  if setting = 0
+    wrdata curve0.txt gain_db
+  end
+  if setting = 1
+    wrdata curve1.txt gain_db
+  end
+  if setting = 2
+    wrdata curve2.txt gain_db
+  end
+  if setting = 3
+    wrdata curve3.txt gain_db
+  end
+  if setting = 4
+    wrdata curve4.txt gain_db
+  end
+  destroy $curplot
   let setting = setting + 1
 end
 .endc

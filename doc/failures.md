@@ -21,3 +21,39 @@ The first .noise run at tt gave 42 nV/rtHz at 10 kHz against the 20 nV stretch g
 ## ngspice control blocks
 
 Two bench bugs cost runs. A `>` inside `let` is taken as an output redirect, so the code read back from the trim bits was empty until the comparisons were written with `gt`. `meas` does not work on a noise analysis, so the noise bench runs a single frequency point and reads `inoise_spectrum` directly.
+
+## Bias start-up too slow under the trim DAC's load
+
+With the start-up bench loading the bias with a 5 pF capacitor alone, start_us read well inside 20 us. In the full amplifier the trim DAC's 128 current sources hang several pF on PB and PC, and at slow_cold NB reached 95% of its value only 19.8 us after VDDA (the 200 um kick devices could not pull PB and PC down faster). The trim replay, which starts its transient at zero, then decided on an amplifier without bias. The kick devices are now 20 um long, which gives 3.4 us at slow_cold and 1.7 us at fast_hot (3.6 V) with collectors at most 1.05 V, and the start-up bench loads the bias with the real op amp, trim DAC and comparator in their reset state (signoff sim startup, slow_cold: 4.07 us).
+
+## Timestep too small in the bias core
+
+After the kick devices were shortened, the stress transient at fast_hot (3.6 V) stopped at 5.1 us with "timestep too small" on the core npn, and the AC benches at slow_cold ended their operating-point transient in NaN. The waveforms up to that point are smooth, and the same deck runs through with a 1 ns step limit, so this is the solver and not the circuit. The node voltages of the thermal and substrate nodes inside the npn model float on 1 GOhm or less, and a 1 TOhm shunt on every node (rshunt) lets both runs through. It adds at most 3.6 pA to any node, which is 2.5 pA in the VIN leakage figure.
+
+## AC operating point from a transient
+
+The gain, bandwidth and noise decks first found their operating point with ngspice's transient operating point (optran) from zero. At slow_cold it ended in NaN with stepped supplies. With other ways of starting it, the 24 dB bandwidth at slow_cold read 365, 398, 411 and 433 kHz, and in one trial 17 kHz with node voltages that matched the conducting point within 1 mV. ngspice keeps the matrix of the last transient step as the operating point, so none of these is a settled DC solution. The decks now give starting guesses (nodesets) for the shifters' outputs, the bias core and the trim DAC's steering nodes, and the DC solution converges by gmin stepping with gmin at 1e-15. The same run gives 456.7 kHz. Under mismatch this still failed in 13 of 20 samples at slow_cold, with source stepping stuck near VDDA = 1.05 V in the bias start-up. The gain bench, the one that runs mismatch samples, now settles each setting with a 20 us transient from zero (supplies ramped in 1 us, as at power-up) and seeds the DC solution with every node voltage at its end, which then converges at once (20 of 20 at slow_cold, worst error 0.044 dB). The transient fallback is off in all three benches, so a failed DC solution gives no figure. The bandwidth and noise decks print their figure only when the gain at the setting is within 0.2 dB of 24 dB.
+
+## Input-pair VCE during a gain change
+
+The stress run at fast_hot (3.6 V) gave vce_max_v = 1.475 V. The collector of an input that is cut off by the overdrive lags the common-emitter node when INN jumps at a gain change, and the cascode gate then sits one VGS of a narrow diode above it. XMGA went from 2u by 2u to 8u by 1u, which lowers that VGS, and the same run now gives 1.27 V.
+
+## Trim replay decided before the circuit settled
+
+The replay read each decision at the end of a 20 us transient, and at slow_cold the bias had not finished starting inside that window, so one decision read an amplifier still slewing. Every replay point now also prints the difference at 15 us, and the replay stops with an error when the two differ by more than 1 uV.
+
+## npn thermal node at -40 C
+
+With the kit's default self-heating on, the npn13G2 model's thermal node returned NaN in the first slow_cold transients. Each device here dissipates a few microwatts, which raises it by about 0.02 K, so every npn13G2 instance now sets selft=0.
+
+## Gain error of 0.11 dB under mismatch
+
+In the first sign-off run the gain error at 24 dB reached 0.118 dB in the worst of 20 seeds at every corner (seeds 3 and 20), against 0.1 dB. The ladder's units were 1 um wide, and the kit gives rppd a width sigma of 0.01 um, which is 1% of each unit, so the bottom unit alone set the 24 dB ratio to about 1%. The units are now 8 um by about 77 um, with the same ratios.
+
+## Trim replay stopped in the bias core
+
+In the same run 6 of 60 replays stopped with "timestep too small" on a bias-core npn during the 1 us supply ramp of one point. A second run with a smaller step limit, and a fresh ngspice, stopped at the same instant (tt seed 15, 18 dB, code 61, 0.547 us), while the same point on a 3 us ramp runs through. A point that fails is now run again on a 3 us and then a 5 us ramp, and the replay fails if those fail too. The 15 us settling check still applies to every run.
+
+## Stress transient stopped at fast_hot and 3.0 V
+
+The stress run at fast_hot and 3.0 V stopped at 22 us, while VDDD ramped, with "timestep too small" in the bias core. Stricter pivoting did not help. The deck used Gear integration from its first version with no recorded reason, and with the trapezoidal rule the same run goes through (vce_max_v 1.27 V, polarity_v 0.80 V), so the stress deck now uses it.
