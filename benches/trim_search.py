@@ -19,10 +19,16 @@ RESULT = re.compile(r"^point (\S+) (\S+)$")
 # point to 1 nV. The bias starts by 4 us at every corner, and a point whose
 # VOUT - VCM still moves by more than SETTLED_V over the last 5 us fails.
 # The bias core's npn model stops some transients with "timestep too small"
-# during the start-up kick on the 1 us supply ramp (6 of 60 runs of the first
-# sign-off run; the same point fails again in a fresh process). A point that
-# fails is run again on slower ramps, and fails for good if those fail too.
-SETTLES = (("tran 50n 20u uic", "1u"), ("tran 50n 20u uic", "3u"), ("tran 50n 20u uic", "5u"))
+# when the start-up kick sets in, near VDDA = 1.75 V (6 of 60 runs of the
+# first sign-off run; the same point fails again in a fresh process). A point
+# that fails is run again on a slower ramp, then with trapezoidal integration,
+# and fails for good if those fail too.
+SETTLES = (
+    ("tran 50n 20u uic", "1u", "gear"),
+    ("tran 50n 20u uic", "3u", "gear"),
+    ("tran 50n 20u uic", "1u", "trap"),
+    ("tran 50n 20u uic", "3u", "trap"),
+)
 SETTLED_V = 1e-6
 END_MARK = "end of point"
 
@@ -107,16 +113,17 @@ class Replay:
             value, failure = self.settle(settings, settle)
             if failure is None:
                 return value
-            failures.append(f"{' with ramp '.join(settle)}: {failure}")
+            failures.append("{} with a {} ramp, {}: {}".format(*settle, failure))
         raise RuntimeError("ngspice failed: " + "; ".join(failures))
 
     def settle(self, settings, settle):
         """One run of the point; returns (value, None) or (None, the first failure line)."""
-        command, ramp = settle
+        command, ramp, method = settle
         commands = [f"alterparam {name}={value}" for name, value in settings.items()]
         commands += [
             f"alterparam tramp={ramp}",
             "reset",
+            f"option method={method}",
             "destroy all",
             command,
             "let d = v(vout) - v(vcm)",

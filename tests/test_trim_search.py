@@ -133,7 +133,7 @@ def test_ngspice_point_unsettled_fails(tmp_path):
 
 def test_ngspice_point_retries_a_failed_run(tmp_path):
     deck = write_deck(tmp_path, (CASES / "replay_divider.sp").read_text())
-    settles = (("tran 0 20u", "1u"), ("tran 50n 20u uic", "1u"))
+    settles = (("tran 0 20u", "1u", "gear"), ("tran 50n 20u uic", "1u", "trap"))
     session = trim_search.Replay(deck, tmp_path, settles)
     try:
         assert session.point({"scale": 1}) == pytest.approx(0.6, abs=1e-6)
@@ -144,7 +144,7 @@ def test_ngspice_point_retries_a_failed_run(tmp_path):
 
 def test_ngspice_point_failing_twice_fails(tmp_path):
     deck = write_deck(tmp_path, (CASES / "replay_divider.sp").read_text())
-    settles = (("tran 0 20u", "1u"), ("tran 0 20u", "1u"))
+    settles = (("tran 0 20u", "1u", "gear"), ("tran 0 20u", "1u", "trap"))
     session = trim_search.Replay(deck, tmp_path, settles)
     try:
         with pytest.raises(RuntimeError, match="ngspice failed"):

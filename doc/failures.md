@@ -52,7 +52,7 @@ In the first sign-off run the gain error at 24 dB reached 0.118 dB in the worst 
 
 ## Trim replay stopped in the bias core
 
-In the same run 6 of 60 replays stopped with "timestep too small" on a bias-core npn during the 1 us supply ramp of one point. A second run with a smaller step limit, and a fresh ngspice, stopped at the same instant (tt seed 15, 18 dB, code 61, 0.547 us), while the same point on a 3 us ramp runs through. A point that fails is now run again on a 3 us and then a 5 us ramp, and the replay fails if those fail too. The 15 us settling check still applies to every run.
+In the same run 6 of 60 replays stopped with "timestep too small" on a bias-core npn during the 1 us supply ramp of one point. A second run with a smaller step limit, and a fresh ngspice, stopped at the same instant (tt seed 15, 18 dB, code 61, 0.547 us), while the same point on a 3 us ramp ran through. With retries on 3 us and 5 us ramps, the CI run of the next revision still lost tt seed 19 and fast_hot seed 13, whose runs stopped on every ramp when VDDA passed about 1.75 V, where the start-up kick sets in. Those points run through with trapezoidal integration. A point that fails is now run again on a 3 us ramp, then on 1 us and 3 us ramps with the trapezoidal rule, and the replay fails if all of these fail. The 15 us settling check applies to every run.
 
 ## Stress transient stopped at fast_hot and 3.0 V
 
