@@ -28,22 +28,22 @@ The table gives the worst figure of each row over the runs named beside it, with
 | Input offset after power-up, 24 dB (uV) | at most 400 | 83.7 | 77.6 | 101.8 | signoff run, seeds 1 and 2 |
 | Trim half-range, smaller side (mV) | at least 10 | 17.96 | 14.86 | 21.14 | signoff run, 20 seeds |
 | Untrimmed offset inside the trim range, margin (uV) | at least 0 | 12641 | 10472 | 14836 | signoff run, 20 seeds |
-| Untrimmed offset sigma (uV), stretch | printed | 1894 | 1440 | 2404 | signoff run, 20 seeds, population sigma of the printed offsets |
+| Untrimmed offset sigma (uV), stretch | printed | 1943 | 1478 | 2467 | signoff run, 20 seeds |
 | Phase margin at 0 dB into 5 pF (deg) | at least 55 | 68.0 | 66.5 | 66.9 | signoff run |
 | Bandwidth at 24 dB (kHz) | at least 300 | 563.9 | 467.1 | 699.4 | signoff run |
 | Gain error at 1 kHz, worst setting (dB) | at most 0.1 | 0.046 | 0.044 | 0.049 | signoff run, 20 seeds |
 | Power-up to READY (us) | at most 200 | 144.5 | 144.5 | 144.5 | signoff run, seeds 1 and 2 |
-| npn13G2 VCE, largest, at 3.0 / 3.6 V (V) | at most 1.5 | 1.27 / 1.27 | 1.27 / 1.33 | 1.27 / 1.27 | signoff sim stress |
+| npn13G2 VCE, largest, at 3.0 / 3.6 V (V) | at most 1.5 | 1.27 / 1.27 | 1.27 / 1.33 | 1.27 / 1.27 | signoff run |
 | Analog supply current at 3.3 V (uA) | at most 220 | 69.8 | | | signoff run, seeds 1 and 2 |
 | 24 dB step amplitude error, typical run (%) | at most 1.16 | 0.41 | | | signoff run (make typ) |
 | 24 dB step amplitude error, every corner (%) | at most 1.16 | 0.41 | 0.44 | 0.47 | signoff run, seeds 1 and 2 |
 | Bias start-up after the supply passes 90% (us) | at most 20 | | 4.07 | | signoff run, worst of 1 us and 1 ms ramps |
 | Input noise at 10 kHz, 24 dB (nV/rtHz), stretch | at most 20 | 20.2 (unmet) | 18.1 | 21.9 | signoff run at tt, signoff sim noise at the others |
-| VOUT on the driven side with VIN at a rail, at 3.0 / 3.6 V (V) | at least 0.2 | 0.68 / 1.21 | 0.57 / 1.10 | 0.80 / 1.33 | signoff sim stress |
-| VIN leakage with VDDD off, at 3.0 / 3.6 V (uA) | at most 1 | 5.0e-6 / 5.0e-6 | 5.0e-6 / 5.0e-6 | 5.1e-6 / 5.1e-6 | signoff sim stress |
+| VOUT on the driven side with VIN at a rail, at 3.0 / 3.6 V (V) | at least 0.2 | 0.68 / 1.21 | 0.57 / 1.10 | 0.80 / 1.33 | signoff run |
+| VIN leakage with VDDD off, at 3.0 / 3.6 V (uA) | at most 1 | 5.0e-6 / 5.0e-6 | 5.0e-6 / 5.0e-6 | 5.1e-6 / 5.1e-6 | signoff run |
 | Model bandwidth against transistors, drift, logic bench, reset test, OpenROAD flow | | not built | | | signoff/pending |
 
-"signoff run" is the whole `signoff run signoff/gridtrim.toml` that `make test` makes, on this revision. "signoff sim" figures are single runs of one bench, without mismatch, on this revision. The VIN leakage is mostly the simulator's 1 TOhm shunt on every node (Design failures, "Timestep too small in the bias core").
+"signoff run" is the whole `signoff run signoff/gridtrim.toml` that `make test` makes, on this revision (it ends SIGNOFF OPEN, and .ci/run took 22.6 minutes on a clean clone). "signoff sim" figures are single runs of one bench, without mismatch, on this revision. The VIN leakage is mostly the simulator's 1 TOhm shunt on every node (Design failures, "Timestep too small in the bias core").
 
 Rows that are not met, and every part not built yet, stand in signoff/pending with their best figure and reason. Under doc/, Power-up on a 1 ms supply ramp records `make slow-ramp` (outside CI), Design review keeps the review's cases with the runs that cover them, and Design failures lists the failures met on the way with their causes and fixes.
 
