@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from trim_search import spiceinit
+
 SETTINGS_DB = (0, 6, 12, 18, 24)
 RESULT = re.compile(r"^gain_db = (\S+)$")
 
@@ -140,13 +142,6 @@ def run_ngspice(deck, workdir):
     if result.returncode != 0:
         return output + "\nerror: ngspice exited with a failure\n"
     return output
-
-
-def spiceinit():
-    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    return "\n".join(lines) + "\n"
 
 
 def main():

@@ -43,7 +43,7 @@ The table gives the worst figure of each row over the runs named beside it, with
 | VIN leakage with VDDD off, at 3.0 / 3.6 V (uA) | at most 1 | 5.0e-6 / 5.0e-6 | 5.0e-6 / 5.0e-6 | 5.1e-6 / 5.1e-6 | signoff run |
 | Model bandwidth against transistors, drift, logic bench, reset test, OpenROAD flow | | not built | | | signoff/pending |
 
-"signoff run" is the whole `signoff run signoff/gridtrim.toml` that `make test` makes, on this revision (it ends SIGNOFF OPEN, and .ci/run took 22.6 minutes on a clean clone). "signoff sim" figures are single runs of one bench, without mismatch, on this revision. The VIN leakage is mostly the simulator's 1 TOhm shunt on every node (Design failures, "Timestep too small in the bias core").
+"signoff run" is the whole `signoff run signoff/gridtrim.toml` that `make test` makes, on this revision (it ends SIGNOFF OPEN, and .ci/run took 22.6 and 26.4 minutes in two runs on clean clones). "signoff sim" figures are single runs of one bench, without mismatch, on this revision. The VIN leakage is mostly the simulator's 1 TOhm shunt on every node (Design failures, "Timestep too small in the bias core").
 
 Rows that are not met, and every part not built yet, stand in signoff/pending with their best figure and reason. Under doc/, Power-up on a 1 ms supply ramp records `make slow-ramp` (outside CI), Design review keeps the review's cases with the runs that cover them, and Design failures lists the failures met on the way with their causes and fixes.
 
