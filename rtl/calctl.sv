@@ -80,6 +80,7 @@ module calctl (
             position <= 3'd6;
             trim     <= TRIM_MID;
             // Loss of bias after ready: fb closes first, the tap opens a cycle later.
+            // A drop shorter than that leaves the clearing to SETTLE.
             if (fb) tap <= '0;
             cal      <= 1'b1;
             fb       <= 1'b1;
@@ -89,11 +90,14 @@ module calctl (
             count <= count + 4'd1;
 
             case (phase)
-                SETTLE:
+                SETTLE: begin
+                    // a tap left over from a bias drop opens once fb holds INN
+                    if (fb) tap <= '0;
                     if (count == 4'd15) begin
                         phase          <= SEARCH;
                         trim[position] <= 1'b1;
                     end
+                end
 
                 SEARCH:
                     case (count)
