@@ -25,7 +25,7 @@ XDUT VIN VCM VOUT VDDA VDDD 0 CLK RST_N G0 G1 G2 READY gridtrim
 .option method=gear reltol=1e-4
 .save v(vout) v(vcm) v(ready) v(sig) i(vdda) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3)
 + v(xdut.t4) v(xdut.t5) v(xdut.t6)
-.tran 10n 200u uic
+.tran 100n 200u uic
 
 .control
 run

@@ -1,36 +1,19 @@
 #!/usr/bin/env python3
 """Trim search replayed on DC operating points, one mismatch sample a run."""
 
+import math
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
+import settled
+
 BITS = 7
 MID_CODE = 1 << (BITS - 1)
 FULL_CODE = (1 << BITS) - 1
 GAINS = {0: 1.0, 6: 1.99526, 12: 3.98107, 18: 7.94328, 24: 15.8489}
-RESULT = re.compile(r"^point (\S+) (\S+)$")
-
-# Each point is the end of a 20 us transient from zero with the supplies
-# ramped in 1 us. Newton, gmin and source stepping all stall at slow_cold on
-# the shifters' latches; at tt the end of the transient equals the operating
-# point to 1 nV. The bias starts by 4 us at every corner, and a point whose
-# VOUT - VCM still moves by more than SETTLED_V over the last 5 us fails.
-# The bias core's npn model stops some transients with "timestep too small"
-# when the start-up kick sets in, near VDDA = 1.75 V (6 of 60 runs of the
-# first sign-off run; the same point fails again in a fresh process). A point
-# that fails is run again on a slower ramp, then with trapezoidal integration,
-# and fails for good if those fail too.
-SETTLES = (
-    ("tran 50n 20u uic", "1u", "gear"),
-    ("tran 50n 20u uic", "3u", "gear"),
-    ("tran 50n 20u uic", "1u", "trap"),
-    ("tran 50n 20u uic", "3u", "trap"),
-)
-SETTLED_V = 1e-6
-END_MARK = "end of point"
 
 
 def search(above):
@@ -60,6 +43,13 @@ def trim_figures(low, mid, high):
     }
 
 
+# FB opens on cycle 7 of a decision and the latch is strobed on cycle 13, at 1 MHz
+WINDOW_S = 7e-6
+PHASE_HZ = 20e3
+TRIP_POINTS = 4
+VALUE = re.compile(r"^value (\S+) (\S+)$")
+
+
 def gain_settings(db):
     return {f"tap{index}": int(setting == db) for index, setting in enumerate(GAINS)}
 
@@ -68,120 +58,48 @@ def code_settings(code):
     return {f"t{bit}": (code >> bit) & 1 for bit in range(BITS)}
 
 
-def deck_text(header, netlist, root):
-    controls = [f"t{bit}" for bit in range(BITS)] + [f"tap{index}" for index in range(len(GAINS))]
-    controls += ["cal", "fb", "cmn", "latch"]
-    lines = [
-        "* trim search replay",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {root}/spice/pga_analog.spice",
-        ".param " + " ".join(f"{name}=0" for name in controls) + " tramp=1u",
-        "VDDA VDDA 0 pwl(0 0 {tramp} {vdd})",
-        "VDDD VDDD 0 pwl(0 0 {tramp} {vddd})",
-        "VCMS VCMS 0 1.5",
-        "RCM VCMS VCM 10",
-        "RIN VCMS VIN 1k",
-        "CL VOUT 0 5p",
-        "XDUT VIN VCM VOUT VDDA VDDD 0 T0 T1 T2 T3 T4 T5 T6 TAP0 TAP1 TAP2 TAP3 TAP4",
-        "+ CAL FB CMN LATCH CMP BIAS_OK pga_analog",
-    ]
-    lines += [f"V{name.upper()} {name.upper()} 0 {{{name}*vddd}}" for name in controls]
-    lines += [".option method=gear reltol=1e-4 vntol=1e-9 abstol=1e-15", ".end", ""]
-    return "\n".join(lines)
+def comparator_trip(points, latch_offset):
+    """Input trip of the comparator, from (VOUT - VCM, PRE1 - PRE2) pairs of its preamplifier.
+
+    VOUT above VCM pulls PRE1 below PRE2, and the latch calls "above" once
+    PRE1 - PRE2 falls below the threshold difference of its input pair.
+    """
+    if len({round(v, 12) for v, _ in points}) < 2:
+        raise ValueError("the comparator trip needs two distinct input levels")
+    count = len(points)
+    mean_v = sum(v for v, _ in points) / count
+    mean_p = sum(p for _, p in points) / count
+    spread = sum((v - mean_v) ** 2 for v, _ in points)
+    slope = sum((v - mean_v) * (p - mean_p) for v, p in points) / spread
+    if slope >= 0:
+        raise ValueError(f"preamplifier gain {slope:.3g} has the wrong sign")
+    intercept = mean_p - slope * mean_v
+    return (latch_offset - intercept) / slope
 
 
-class Replay:
-    """One ngspice process in pipe mode, so the mismatch draw is the same for every point."""
-
-    def __init__(self, deck, workdir, settles=SETTLES):
-        self.settles = settles
-        self.log = []
-        self.process = subprocess.Popen(
-            ["ngspice", "-p", str(deck)],
-            cwd=workdir,
-            stdin=subprocess.PIPE,
-            stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT,
-            text=True,
-            bufsize=1,
-        )
-
-    def point(self, settings):
-        failures = []
-        for settle in self.settles:
-            value, failure = self.settle(settings, settle)
-            if failure is None:
-                return value
-            failures.append("{} with a {} ramp, {}: {}".format(*settle, failure))
-        raise RuntimeError("ngspice failed: " + "; ".join(failures))
-
-    def settle(self, settings, settle):
-        """One run of the point; returns (value, None) or (None, the first failure line)."""
-        command, ramp, method = settle
-        commands = [f"alterparam {name}={value}" for name, value in settings.items()]
-        commands += [
-            f"alterparam tramp={ramp}",
-            "reset",
-            f"option method={method}",
-            "destroy all",
-            command,
-            "let d = v(vout) - v(vcm)",
-            "meas tran early find d at=15u",
-            "let last = length(d) - 1",
-            "let difference = d[last]",
-            "let drift = d[last] - early",
-            'echo "point $&difference $&drift"',
-            f'echo "{END_MARK}"',
-        ]
-        self.process.stdin.write("\n".join(commands) + "\n")
-        self.process.stdin.flush()
-
-        # read to the end mark, so a failed run leaves nothing for the next one
-        failure = None
-        result = None
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                raise RuntimeError("ngspice ended early:\n" + "".join(self.log[-30:]))
-            self.log.append(line)
-            stripped = line.strip()
-            if stripped == END_MARK:
-                break
-            lowered = stripped.lower()
-            if failure is None and ("error" in lowered or "aborted" in lowered or "no convergence" in lowered):
-                failure = stripped
-            match = RESULT.match(stripped)
-            if match:
-                result = float(match.group(1)), float(match.group(2))
-        if failure is not None:
-            return None, failure
-        if result is None:
-            return None, "no result printed"
-        value, drift = result
-        if abs(drift) > SETTLED_V:
-            raise RuntimeError(f"point not settled: VOUT - VCM moved {drift:.3g} V in the last 5 us")
-        return value, None
-
-    def close(self):
-        if self.process.poll() is None:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.flush()
-            self.process.wait(timeout=60)
+def bandwidth_product(gain, phase_rad, frequency):
+    """Gain-bandwidth from the closed loop's phase lag well inside its bandwidth."""
+    if not -math.pi / 4 < phase_rad < 0:
+        raise ValueError(f"closed-loop phase {phase_rad:.4g} rad is not a small lag")
+    return gain * frequency / math.tan(-phase_rad)
 
 
-def replay(point):
+def window_gain(bandwidth):
+    """VOUT - VCM at the strobe over the offset: the reset level plus its integral over the window."""
+    return 1 + 2 * math.pi * bandwidth * WINDOW_S
+
+
+def replay(point, share=0.0):
     """Runs the search and the normal-operation checks; point(settings) gives VOUT - VCM.
 
-    A decision is taken as the sign of VOUT - VCM in the unity reset that opens
-    each decision (CAL and FB on): the open window only integrates that offset
-    away from VCM, and an open-loop operating point of the whole amplifier
-    does not converge reliably with VOUT on a rail.
+    A decision is the sign of VOUT - VCM in the unity reset that opens it, less
+    the comparator's trip referred back through the open window (`share`): the
+    window only integrates that offset away from VCM.
     """
     search_state = {"cal": 1, "fb": 1, "cmn": 0, **gain_settings(None)}
 
     def above(code):
-        return point({**search_state, **code_settings(code)}) > 0
+        return point({**search_state, **code_settings(code)}) > share
 
     final = search(above)
 
@@ -203,35 +121,115 @@ def replay(point):
     }
 
 
-def spiceinit():
-    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    return "\n".join(lines) + "\n"
+class Sample:
+    """The points of one mismatch sample, each solved once.
+
+    Every point also prints the comparator's preamplifier output and the
+    threshold difference of its latch inputs, which the trip estimate reads
+    at the search's own points.
+    """
+
+    def __init__(self, session):
+        self.session = session
+        self.known = {}
+        self.readings = []
+        self.extra = {}
+        self.extras = {}
+
+    def values(self, settings):
+        key = self.key(settings)
+        lines = ["let d = v(vout) - v(vcm)", 'echo "value d $&d"', *COMPARATOR_COMMANDS, *self.extra.get(key, ())]
+        values = {}
+        for line in self.session.solve(settings, lines):
+            match = VALUE.match(line.strip())
+            if match:
+                values[match.group(1)] = float(match.group(2))
+        missing = {"d", "pre", "vth"} - set(values)
+        if missing:
+            raise RuntimeError(f"{sorted(missing)} not printed at {settings}")
+        self.known[key] = values["d"]
+        self.extras[key] = values
+        if settings.get("cal") and settings.get("fb") and not settings.get("cmn"):
+            self.readings.append(values)
+        return values
+
+    def point(self, settings):
+        key = self.key(settings)
+        if key not in self.known:
+            self.values(settings)
+        return self.known[key]
+
+    @staticmethod
+    def key(settings):
+        return tuple(sorted({**settled.RESET_STATE, **settings}.items()))
+
+
+COMPARATOR_COMMANDS = [
+    "let pre = v(xdut.xcomparator.pre1) - v(xdut.xcomparator.pre2)",
+    "let vth = @n.xdut.xcomparator.xma1.nsg13_hv_nmos[vth] - @n.xdut.xcomparator.xma2.nsg13_hv_nmos[vth]",
+    'echo "value pre $&pre"',
+    'echo "value vth $&vth"',
+]
+PHASE_COMMANDS = [
+    f"ac lin 1 {PHASE_HZ:g} {PHASE_HZ:g}",
+    "let response = v(vout) / v(sig, vcms)",
+    "let magnitude = mag(response)",
+    "let phase = cph(response)",
+    'echo "value magnitude $&magnitude"',
+    'echo "value phase $&phase"',
+]
+
+
+def calibrate(sample):
+    """The search with the comparator's trip referred back through the open window.
+
+    The first pass decides on VOUT - VCM alone and collects the preamplifier
+    readings, and its 24 dB point at mid-code also gives the gain-bandwidth
+    that sets the window's gain. The second pass takes the trip into account
+    and solves only the points where a decision changed.
+    """
+    at24 = sample.key({"cal": 0, "fb": 0, "cmn": 0, **gain_settings(24), **code_settings(MID_CODE)})
+    sample.extra[at24] = PHASE_COMMANDS
+    replay(sample.point)
+    response = sample.extras[at24]
+    if "phase" not in response or "magnitude" not in response:
+        raise RuntimeError("the closed-loop phase at 24 dB was not printed")
+    bandwidth = bandwidth_product(response["magnitude"], response["phase"], PHASE_HZ)
+
+    # the decisions nearest the crossing, where the preamplifier is linear
+    nearest = sorted(sample.readings, key=lambda reading: abs(reading["d"]))[:TRIP_POINTS]
+    trip = comparator_trip([(r["d"], r["pre"]) for r in nearest], nearest[0]["vth"])
+    share = trip / window_gain(bandwidth)
+    result = replay(sample.point, share)
+    return {**result, "trip": trip, "bandwidth": bandwidth, "share": share}
 
 
 def main():
     workdir = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
     root = Path(__file__).resolve().parent.parent
-    (workdir / ".spiceinit").write_text(spiceinit())
-    deck = workdir / "trim_search.sp"
-    deck.write_text(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root))
+    (workdir / ".spiceinit").write_text(settled.spiceinit())
+    bench = ["VSIG SIG VCMS dc 0 ac 1", "RIN SIG VIN 1k"]
 
-    session = Replay(deck, workdir)
+    voltages, draws = settled.settle(header, netlist, root, bench, workdir)
+    deck, guessed = settled.points_text(header, netlist, root, bench, voltages)
+    session = settled.Points(deck, guessed, workdir, draws, settled_voltages=voltages)
     try:
-        result = replay(session.point)
+        result = calibrate(Sample(session))
     finally:
         session.close()
-        (workdir / "ngspice.log").write_text("".join(session.log))
 
     print(f"final_code = {result['code']}")
+    print(f"cmp_trip_mv = {result['trip'] * 1e3:.3f}")
+    print(f"gbw_mhz = {result['bandwidth'] * 1e-6:.3f}")
+    print(f"cmp_share_uv = {result['share'] * 1e6:.2f}")
     for db, offset in result["offsets"].items():
         print(f"offset_{db}db_uv = {offset * 1e6:.2f}")
     print(f"offset_uv = {abs(worst(list(result['offsets'].values()))) * 1e6:.2f}")
     print(f"untrimmed_uv = {result['untrimmed'] * 1e6:.2f}")
     print(f"range_mv = {result['range'] * 1e3:.4f}")
     print(f"inside_uv = {result['inside'] * 1e6:.2f}")
-
 
 if __name__ == "__main__":
     try:

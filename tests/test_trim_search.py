@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 import sys
@@ -105,62 +106,6 @@ def test_replay_positive_offset():
     assert result["offsets"][24] == pytest.approx(0.2 * lsb, abs=1e-9)
 
 
-def write_deck(tmp_path, body):
-    deck = tmp_path / "deck.sp"
-    deck.write_text(body)
-    return deck
-
-
-def test_ngspice_point_known_answer(tmp_path):
-    deck = write_deck(tmp_path, (CASES / "replay_divider.sp").read_text())
-    session = trim_search.Replay(deck, tmp_path)
-    try:
-        assert session.point({"scale": 1}) == pytest.approx(0.6, abs=1e-6)
-        assert session.point({"scale": 2}) == pytest.approx(1.2, abs=1e-6)
-    finally:
-        session.close()
-
-
-def test_ngspice_point_unsettled_fails(tmp_path):
-    deck = write_deck(tmp_path, (CASES / "replay_unsettled.sp").read_text())
-    session = trim_search.Replay(deck, tmp_path)
-    try:
-        with pytest.raises(RuntimeError, match="not settled"):
-            session.point({"scale": 1})
-    finally:
-        session.close()
-
-
-def test_ngspice_point_retries_a_failed_run(tmp_path):
-    deck = write_deck(tmp_path, (CASES / "replay_divider.sp").read_text())
-    settles = (("tran 0 20u", "1u", "gear"), ("tran 50n 20u uic", "1u", "trap"))
-    session = trim_search.Replay(deck, tmp_path, settles)
-    try:
-        assert session.point({"scale": 1}) == pytest.approx(0.6, abs=1e-6)
-        assert session.point({"scale": 2}) == pytest.approx(1.2, abs=1e-6)
-    finally:
-        session.close()
-
-
-def test_ngspice_point_failing_twice_fails(tmp_path):
-    deck = write_deck(tmp_path, (CASES / "replay_divider.sp").read_text())
-    settles = (("tran 0 20u", "1u", "gear"), ("tran 0 20u", "1u", "trap"))
-    session = trim_search.Replay(deck, tmp_path, settles)
-    try:
-        with pytest.raises(RuntimeError, match="ngspice failed"):
-            session.point({"scale": 1})
-    finally:
-        session.close()
-
-
-def test_ngspice_point_garbled_deck_fails(tmp_path):
-    deck = write_deck(tmp_path, (CASES / "replay_garbled.sp").read_text())
-    session = trim_search.Replay(deck, tmp_path)
-    with pytest.raises(RuntimeError):
-        session.point({"scale": 1})
-    session.process.kill()
-
-
 def test_bench_without_its_environment_fails(tmp_path):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     run = subprocess.run(
@@ -172,3 +117,48 @@ def test_bench_without_its_environment_fails(tmp_path):
     )
     assert run.returncode != 0
     assert "offset_uv" not in run.stdout
+
+
+def test_replay_accounts_for_the_comparator_share():
+    lsb = 250e-6
+    # crossing at 87.9 as above; a trip 0.7 LSB above VCM moves the last decision up, below moves it down
+    assert trim_search.replay(amplifier(-5.975e-3, lsb), 0.7 * lsb)["code"] == 89
+    assert trim_search.replay(amplifier(-5.975e-3, lsb), -0.7 * lsb)["code"] == 87
+
+
+def test_comparator_trip_known_answer():
+    # PRE1 - PRE2 = -20 (VOUT - VCM) + 20 mV: the preamplifier alone trips at +1 mV
+    points = [(v, -20 * v + 0.02) for v in (-0.004, 0.0005, 0.003)]
+    assert trim_search.comparator_trip(points, 0.0) == pytest.approx(1e-3)
+    # a latch input pair 40 mV apart moves it to -1 mV
+    assert trim_search.comparator_trip(points, 0.04) == pytest.approx(-1e-3)
+
+
+def test_comparator_trip_in_any_order():
+    points = [(v, -20 * v + 0.02) for v in (0.003, -0.004, 0.0005)]
+    assert trim_search.comparator_trip(points, 0.0) == pytest.approx(1e-3)
+
+
+def test_comparator_trip_with_reversed_preamplifier_fails():
+    with pytest.raises(ValueError, match="wrong sign"):
+        trim_search.comparator_trip([(v, 20 * v) for v in (-0.004, 0.003)], 0.0)
+
+
+def test_comparator_trip_from_one_level_fails():
+    with pytest.raises(ValueError, match="two distinct"):
+        trim_search.comparator_trip([(0.001, 0.0), (0.001, 0.0)], 0.0)
+
+
+def test_bandwidth_product_known_answer():
+    phase = -math.atan(20e3 * 15.8489 / 7e6)
+    assert trim_search.bandwidth_product(15.8489, phase, 20e3) == pytest.approx(7e6)
+
+
+def test_bandwidth_product_rejects_a_lead():
+    with pytest.raises(ValueError):
+        trim_search.bandwidth_product(15.8489, 0.045, 20e3)
+
+
+def test_window_gain_known_answer():
+    assert trim_search.window_gain(7e6) == pytest.approx(1 + 2 * math.pi * 7e6 * 7e-6)
+    assert trim_search.window_gain(7e6) == pytest.approx(308.88, abs=0.01)

@@ -1,0 +1,143 @@
+"""Settling and seeded operating points (benches/settled.py)."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import settled  # noqa: E402
+
+
+def test_last_point_known_answer():
+    voltages = settled.last_point((CASES / "settle_case.ascii").read_text())
+    assert voltages == {"a": pytest.approx(1.0), "b": pytest.approx(0.9948726520)}
+
+
+def test_last_point_leaves_out_device_nodes():
+    voltages = settled.last_point((CASES / "settle_internal.ascii").read_text())
+    assert set(voltages) == {"a", "b"}
+    assert voltages["b"] == pytest.approx(0.9948726520)
+
+
+def test_last_point_truncated_fails():
+    with pytest.raises(RuntimeError):
+        settled.last_point((CASES / "settle_truncated.ascii").read_text())
+
+
+def test_last_point_garbled_fails():
+    with pytest.raises(RuntimeError):
+        settled.last_point("Title: nothing\nNo. Variables: x\n")
+
+
+def test_failure_in_finds_the_first_failure():
+    output = "Note: Starting dynamic gmin stepping\nNote: Transient op started\nError: no convergence\n"
+    assert settled.failure_in(output) == "Note: Transient op started"
+    assert settled.failure_in("Note: Dynamic gmin stepping completed\nvalue d 1e-3\n") is None
+
+
+def test_draws_known_answer_and_order():
+    assert settled.draws("draw 1 2.5e-06\nnoise\ndraw 0 8.0001e-06\n", 2) == [8.0001e-06, 2.5e-06]
+
+
+def test_draws_missing_probe_fails():
+    with pytest.raises(RuntimeError, match="not all printed"):
+        settled.draws("draw 0 8e-06\n", 2)
+
+
+def test_draws_garbled_value_is_not_read():
+    with pytest.raises(RuntimeError):
+        settled.draws("draw 0 8e-06\ndraw 1 2.5x-06\n", 2)
+
+
+def test_same_draw_both_orders():
+    assert settled.same_draw([8.0e-6, 2.0e-6], [8.0e-6, 2.0e-6])
+    assert not settled.same_draw([8.0e-6, 2.0e-6], [8.0e-6, 2.001e-6])
+    assert not settled.same_draw([8.0e-6, 2.001e-6], [8.0e-6, 2.0e-6])
+    assert not settled.same_draw([8.0e-6], [8.0e-6, 2.0e-6])
+
+
+def test_state_nodes_follow_their_controls():
+    nodes = dict(settled.state_nodes())
+    assert len(nodes) == 4 * (7 + 5 + 4)
+    assert nodes["xdut.d6"] == "{t6*vdd}"
+    assert nodes["xdut.db6"] == "{(1-t6)*vdd}"
+    assert nodes["xdut.calh"] == "{cal*vdd}"
+    assert nodes["xdut.calyb"] == "{(1-cal)*vddd}"
+    assert nodes["xdut.clkh"] == "{latch*vdd}"
+
+
+def test_points_text_guesses_only_free_nodes():
+    text, guessed = settled.points_text("h.spice", "n.spice", ROOT, ["RIN VCMS VIN 1k"],
+                                        {"xdut.nb": 0.75, "xdut.d3": 3.3, "vout": 1.5})
+    assert guessed == ["vout", "xdut.nb"]
+    assert ".param s1=0.75" in text
+    assert ".nodeset v(xdut.nb)={s1}" in text
+    assert ".nodeset v(xdut.d3)={t3*vdd}" in text
+    assert "{s" not in text.split(".nodeset v(xdut.d3)")[1].split("\n")[0]
+
+
+# a divider whose output follows two controls, so the reset state is seen too
+POINTS_DECK = """* points known answer
+.param {controls}
+V1 top 0 {{1 + t0 + 2*cal}}
+R1 top vout 1k
+R2 vout 0 1k
+V2 vcm 0 0.25
+.end
+"""
+PROBES = ["@r1[resistance]"]
+READ = ["let d = v(vout) - v(vcm)", 'echo "value $&d"']
+
+
+def points(tmp_path, draws):
+    controls = " ".join(f"{name}=0" for name in settled.CONTROLS)
+    return settled.Points(POINTS_DECK.format(controls=controls), [], tmp_path, draws, PROBES)
+
+
+def value(lines):
+    return float(next(line.split()[1] for line in lines if line.startswith("value ")))
+
+
+def test_points_known_answer(tmp_path):
+    session = points(tmp_path, [1000.0])
+    try:
+        # reset state has cal = 1: V1 = 1 + 1 + 2
+        assert value(session.solve({"t0": 1}, READ)) == pytest.approx(1.75)
+        assert value(session.solve({"cal": 0}, READ)) == pytest.approx(0.25)
+    finally:
+        session.close()
+
+
+def test_points_on_another_draw_fail(tmp_path):
+    session = points(tmp_path, [999.0])
+    try:
+        with pytest.raises(RuntimeError, match="mismatch draw"):
+            session.solve({}, READ)
+    finally:
+        session.close()
+
+
+def test_points_garbled_deck_fails(tmp_path):
+    session = settled.Points((CASES / "replay_garbled.sp").read_text(), [], tmp_path, [1000.0], PROBES)
+    with pytest.raises(RuntimeError):
+        session.solve({}, READ)
+    session.process.kill()
+
+
+def test_nearest_takes_the_fewest_differences_in_both_orders():
+    cal = ({"cal": 1, "fb": 1, "t0": 0}, "cal")
+    normal = ({"cal": 0, "fb": 0, "t0": 0}, "normal")
+    assert settled.nearest([cal, normal], {"cal": 1, "fb": 1, "t0": 1}) == "cal"
+    assert settled.nearest([normal, cal], {"cal": 1, "fb": 1, "t0": 1}) == "cal"
+    assert settled.nearest([cal, normal], {"cal": 0, "fb": 0, "t0": 1}) == "normal"
+
+
+def test_nearest_takes_the_latest_on_a_tie():
+    first = ({"t0": 0}, "first")
+    second = ({"t0": 0}, "second")
+    assert settled.nearest([first, second], {"t0": 1}) == "second"
+    assert settled.nearest([], {"t0": 1}) is None
