@@ -9,7 +9,7 @@ PYTHON ?= python3
 
 LOGIC := build/rtl/calctl.vvp
 
-.PHONY: typ corners mc test rtl slow-ramp datasheet clean
+.PHONY: typ corners mc test rtl slow-ramp crossings datasheet clean
 
 # whole amplifier on transistors at 27 C: power-up, calibration, 24 dB step
 typ: $(LOGIC)
@@ -37,6 +37,15 @@ slow-ramp: $(LOGIC)
 	  signoff sim benches/slowramp.toml slowramp --corner $$corner --samples 0 \
 	    --out build/slowramp/$$corner || exit 1; \
 	done
+
+# each block's shortest bench once at the crossing corners (outside CI); a run
+# that stops is recorded as failed, so the record is written in any case
+CROSSINGS := ss_3v6_cold,ff_3v0_hot,ss_3v0_hot,ff_3v6_cold,sf,fs,res_wcs_cap_bcs,res_bcs_cap_wcs
+CROSSING_BENCHES := stability bandwidth startup trim_search gain stress
+crossings: $(LOGIC)
+	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+	  --out build/crossings
+	$(PYTHON) doc/crossings.py
 
 # datasheet curves and waveforms at tt into doc/*.png (outside CI)
 datasheet: $(LOGIC)

@@ -1,0 +1,53 @@
+"""Generator of the crossing record (doc/crossings.py)."""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+spec = importlib.util.spec_from_file_location("crossings", ROOT / "doc" / "crossings.py")
+crossings = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(crossings)
+
+
+def test_figures_known_answer_keeps_every_value_in_order():
+    text = "start_us = 4.07\nnoise\nstart_us = 12.5\npm_deg = 66.9\n"
+    assert crossings.figures(text) == {"start_us": [4.07, 12.5], "pm_deg": [66.9]}
+
+
+def test_figures_skip_garbled_and_empty_values():
+    text = "pm_deg = 6x.9\nbw24_khz = \nrzgm_n = nan\nugf_mhz = 8.55\n"
+    assert crossings.figures(text) == {"ugf_mhz": [8.55]}
+
+
+def test_table_marks_missing_runs_and_failures(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "RUNS", tmp_path)
+    run = tmp_path / "stability" / "sf"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("pm_deg = 66.9\nugf_mhz = 8.5\n")
+    failed = tmp_path / "stability" / "fs"
+    failed.mkdir()
+    (failed / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 2.4e-05\n")
+    lines = crossings.table("stability", ["pm_deg", "ugf_mhz"])
+    assert "| sf | 66.9 | 8.5 |" in lines
+    assert any(line.startswith("| fs | failed: doAnalyses: TRAN:  Timestep too small") for line in lines)
+    assert "| ss_3v6_cold | not run | not run |" in lines
+
+
+def test_supply_runs_are_listed_apart(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "RUNS", tmp_path)
+    for supply, value in (("3.0", "1.27"), ("3.6", "1.33")):
+        run = tmp_path / "stress" / f"sf_vdd_{supply}"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(f"vce_max_v = {value}\n")
+    lines = crossings.table("stress", ["vce_max_v"])
+    assert "| sf, 3.0 V | 1.27 |" in lines
+    assert "| sf, 3.6 V | 1.33 |" in lines
+
+
+def test_without_runs_it_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "RUNS", tmp_path / "absent")
+    with pytest.raises(SystemExit):
+        crossings.main()
