@@ -74,9 +74,4 @@ XMZP TRIML VBP ZP VDDA sg13_hv_pmos w=20u l=0.5u ng=2
 XCCP ZP OUT cap_cmim w=31u l=31u
 XMZN NG VBN ZN VSS sg13_hv_nmos w=10u l=0.5u
 XCCN ZN OUT cap_cmim w=31u l=31u
-
-* wire loads on the high-impedance nodes
-XWPG TRIML VSS cparasitic c=20f
-XWNG NG VSS cparasitic c=20f
-XWE E VSS cparasitic c=10f
 .ends opamp
