@@ -9,7 +9,10 @@ PYTHON ?= python3
 
 LOGIC := build/rtl/calctl.vvp
 
-.PHONY: typ corners mc test rtl slow-ramp datasheet clean
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
+CORE_GDS := build/gds/opamp.gds
+
+.PHONY: typ corners mc test rtl slow-ramp datasheet clean gds core rules layout-picture
 
 # whole amplifier on transistors at 27 C: power-up, calibration, 24 dB step
 typ: $(LOGIC)
@@ -47,6 +50,21 @@ rtl: $(LOGIC)
 $(LOGIC): rtl/calctl.sv
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ $<
+
+# the drawn op amp core; always redrawn, it takes a second
+gds:
+	$(LAYOUT_PYTHON) layout/opamp.py $(CORE_GDS)
+
+# DRC, LVS, extraction and the core's own bench on the extracted netlist
+core: gds rules
+	signoff run signoff/opamp.toml
+
+# own margins of LU.b and the wide-metal spacing rules; fails on a negative one
+rules: gds
+	$(LAYOUT_PYTHON) layout/rule_margins.py $(CORE_GDS)
+
+layout-picture: gds
+	$(LAYOUT_PYTHON) layout/render.py $(CORE_GDS) doc/opamp_layout.png
 
 spice/trimdac.spice: spice/trimdac.py
 	$(PYTHON) $<
