@@ -64,9 +64,12 @@ $(LOGIC): rtl/calctl.sv
 gds:
 	$(LAYOUT_PYTHON) layout/opamp.py $(CORE_GDS)
 
-# DRC, LVS, extraction and the core's own bench on the extracted netlist
-core: gds rules
+# DRC, LVS, extraction and the core's own bench, then the op amp's benches of the
+# whole amplifier on the extracted netlist at the three corners
+core: $(LOGIC) gds rules
 	signoff run signoff/opamp.toml
+	signoff sim $(CONFIG) stability bandwidth trim_search --corner tt,slow_cold,fast_hot --samples 0 \
+	  --out build/core
 
 # own margins of LU.b and the wide-metal spacing rules; fails on a negative one
 rules: gds
@@ -78,11 +81,15 @@ layout-picture: gds
 spice/trimdac.spice: spice/trimdac.py
 	$(PYTHON) $<
 
-test: $(LOGIC)
+# both sign-off runs go ahead whatever the first one says, then the pending list
+test: $(LOGIC) gds
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	$(LAYOUT_PYTHON) layout/rule_margins.py $(CORE_GDS)
+	status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run signoff/opamp.toml || status=1; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -8,6 +8,10 @@ VSIG SIG VCMS dc 0 ac 1
 RIN SIG VIN 1k noisy=0
 
 .control
+* extraction drops each npn13G2's selft=0, so the kit's default is set to the
+* same; with self-heating on, the thermal node goes to NaN at -40 C and 100 C
+alterparam npn13g2 selft=0
+reset
 * The DC solution fails now and then under mismatch, and ngspice's transient
 * fallback leaves an unsettled state (Design failures, "AC operating point
 * from a transient"). The fallback is off, and a failed analysis is run again

@@ -28,6 +28,10 @@ XDUT VIN VCM VOUT VDDA VDDD 0 CLK RST_N G0 G1 G2 READY gridtrim
 .tran 100n 200u uic
 
 .control
+* extraction drops each npn13G2's selft=0, so the kit's default is set to the
+* same; with self-heating on, the thermal node goes to NaN at -40 C and 100 C
+alterparam npn13g2 selft=0
+reset
 run
 meas tran ready_s when v(ready) = 0.6 rise = 1
 let output = v(vout) - v(vcm)

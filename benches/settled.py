@@ -26,6 +26,11 @@ DRAW_PROBES = [
 ]
 DRAW_MATCH = 1e-9
 END_MARK = "end of point"
+
+# Every npn13G2 of the schematics sets selft=0, and extraction drops instance
+# parameters, so the kit's default is set to the same. With self-heating on,
+# the thermal node goes to NaN at -40 C and at 100 C.
+SELF_HEATING_OFF = ["alterparam npn13g2 selft=0"]
 DRAW = re.compile(r"^draw (\d+) (\S+)$")
 FAILURE_WORDS = ("error", "aborted", "no convergence", "transient op", "timestep too small")
 
@@ -81,6 +86,8 @@ def settle_text(header, netlist, root, bench_lines, raw):
         "VDDD VDDD 0 pwl(0 0 1u {vddd})",
         ".option method=gear",
         ".control",
+        *SELF_HEATING_OFF,
+        "reset",
         SETTLE,
         "set filetype=ascii",
         f"write {raw}",
@@ -209,7 +216,9 @@ class Points:
     converge at slow_cold, while each search step did.
     """
 
-    def __init__(self, deck_text, guessed, workdir, settled_draws, probes=DRAW_PROBES, settled_voltages=None):
+    def __init__(self, deck_text, guessed, workdir, settled_draws, probes=DRAW_PROBES, settled_voltages=None,
+                 setup=SELF_HEATING_OFF):
+        self.setup = list(setup)
         self.guessed = guessed
         self.settled_draws = settled_draws
         self.probes = probes
@@ -239,7 +248,7 @@ class Points:
         if seed is not None:
             lines += [f"alterparam s{index}={seed[node]:.9g}" for index, node in enumerate(self.guessed)
                       if node in seed]
-        lines += ["reset", "optran 1 1 1 0 10u 0", "op", "set filetype=ascii", f"write {raw}",
+        lines += [*self.setup, "reset", "optran 1 1 1 0 10u 0", "op", "set filetype=ascii", f"write {raw}",
                   'echo "operating point written"']
         if self.count == 1:
             lines += draw_commands(self.probes)

@@ -36,6 +36,10 @@ XDUT VIN VCM VOUT VDDA VDDD 0 CLK RST_N G0 G1 G2 READY gridtrim
 .tran 10n 270u uic
 
 .control
+* extraction drops each npn13G2's selft=0, so the kit's default is set to the
+* same; with self-heating on, the thermal node goes to NaN at -40 C and 100 C
+alterparam npn13g2 selft=0
+reset
 run
 let vce_pair_p = v(xdut.xanalog.xopamp.cp) - v(xdut.xanalog.xopamp.e)
 let vce_pair_n = v(xdut.xanalog.xopamp.cn) - v(xdut.xanalog.xopamp.e)

@@ -95,7 +95,7 @@ READ = ["let d = v(vout) - v(vcm)", 'echo "value $&d"']
 
 def points(tmp_path, draws):
     controls = " ".join(f"{name}=0" for name in settled.CONTROLS)
-    return settled.Points(POINTS_DECK.format(controls=controls), [], tmp_path, draws, PROBES)
+    return settled.Points(POINTS_DECK.format(controls=controls), [], tmp_path, draws, PROBES, setup=[])
 
 
 def value(lines):
@@ -122,7 +122,7 @@ def test_points_on_another_draw_fail(tmp_path):
 
 
 def test_points_garbled_deck_fails(tmp_path):
-    session = settled.Points((CASES / "replay_garbled.sp").read_text(), [], tmp_path, [1000.0], PROBES)
+    session = settled.Points((CASES / "replay_garbled.sp").read_text(), [], tmp_path, [1000.0], PROBES, setup=[])
     with pytest.raises(RuntimeError):
         session.solve({}, READ)
     session.process.kill()
