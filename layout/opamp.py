@@ -209,14 +209,15 @@ DEVICES = {}
 MOS = [
     ("XMT",   "nmosHV", "20u",   "2u",   1, "E",     "NB",    "VSS",  "A",    "uuu"),
     ("XMGR",  "nmosHV", "2u",    "2u",   1, "E",     "NB",    "VSS",  "A",    "uuu"),
-    ("XMSN",  "nmosHV", "15u",   "6u",   1, "NG",    "NB",    "VSS",  "A",    "uuu"),
-    ("XMRK",  "nmosHV", "4u",    "2u",   1, "VBP",   "NB",    "VSS",  "A",    "uuu"),
-    ("XMRN1", "nmosHV", "2u",    "0.5u", 1, "N1",    "N1",    "VSS",  "A",    "uuu"),
-    ("XMRN2", "nmosHV", "2u",    "0.5u", 1, "VBN",   "VBN",   "N1",   "A",    "uuu"),
-    ("XMA",   "nmosHV", "1.25u", "0.5u", 1, "TRIML", "VBN",   "NG",   "A",    "uuu"),
-    ("XMNO",  "nmosHV", "40u",   "0.5u", 4, "OUT",   "NG",    "VSS",  "A",    "uuu"),
-    ("XMZN",  "nmosHV", "10u",   "0.5u", 1, "NG",    "VBN",   "ZN",   "pair", "ddd"),
-    ("XMZP",  "pmosHV", "20u",   "0.5u", 2, "TRIML", "VBP",   "ZP",   "pair", "ddd"),
+    ("XMSN",  "nmosHV", "15u",   "6u",   1, "NG",    "NS",    "VSS",  "A",    "uuu"),
+    ("XMSD",  "nmosHV", "15u",   "6u",   1, "NS",    "NS",    "VSS",  "A",    "uuu"),
+    ("XMRK",  "nmosHV", "15u",   "6u",   1, "VBP",   "NS",    "VSS",  "A",    "uuu"),
+    ("XMRN1", "nmosHV", "4u",    "1u",   1, "N1",    "N1",    "VSS",  "A",    "uuu"),
+    ("XMRN2", "nmosHV", "8u",    "2u",   1, "VBN",   "VBN",   "N1",   "A",    "uuu"),
+    ("XMA",   "nmosHV", "4u",    "2u",   1, "TRIML", "VBN",   "NG",   "A",    "uuu"),
+    ("XMNO",  "nmosHV", "80u",   "1u",   8, "OUT",   "NG",    "VSS",  "A",    "uuu"),
+    ("XMZN",  "nmosHV", "20u",   "2u",   2, "NG",    "VBN",   "ZN",   "pair", "ddd"),
+    ("XMZP",  "pmosHV", "24u",   "1u",   3, "TRIML", "VBP",   "ZP",   "pair", "ddd"),
     ("XMBP",  "nmosHV", "1.2u",  "4u",   1, "CP",    "NB",    "VSS",  "C",    "ddd"),
     ("XMCP",  "nmosHV", "10u",   "1u",   1, "TRIML", "VG",    "CP",   "C",    "udd"),
     ("XMCN",  "nmosHV", "10u",   "1u",   1, "TRIMR", "VG",    "CN",   "C",    "udd"),
@@ -226,11 +227,13 @@ MOS = [
     ("XMLN",  "pmosHV", "20u",   "4u",   1, "TRIMR", "TRIMR", "SN",   "D",    "ddd"),
     ("XMLP",  "pmosHV", "20u",   "4u",   1, "TRIML", "TRIMR", "SP",   "D",    "ddd"),
     ("XMSP",  "pmosHV", "20u",   "4u",   1, "TRIML", "PB",    "VDDA", "D",    "ddd"),
+    ("XMSR",  "pmosHV", "20u",   "4u",   1, "SR",    "PB",    "VDDA", "D",    "ddd"),
+    ("XMSC",  "pmosHV", "8u",    "1u",   1, "NS",    "VBP",   "SR",   "D",    "ddd"),
     ("XMGS",  "pmosHV", "4u",    "2u",   1, "VG",    "PB",    "VDDA", "D",    "ddd"),
-    ("XMRS",  "pmosHV", "8u",    "2u",   1, "VBN",   "PB",    "VDDA", "D",    "ddd"),
+    ("XMRS",  "pmosHV", "20u",   "4u",   1, "VBN",   "PB",    "VDDA", "D",    "ddd"),
     ("XMRP1", "pmosHV", "4u",    "0.5u", 1, "P1",    "P1",    "VDDA", "D",    "ddd"),
-    ("XMRP2", "pmosHV", "4u",    "0.5u", 1, "VBP",   "VBP",   "P1",   "D",    "ddd"),
-    ("XMB",   "pmosHV", "2.5u",  "0.5u", 1, "NG",    "VBP",   "TRIML", "D",   "ddd"),
+    ("XMRP2", "pmosHV", "8u",    "1u",   1, "VBP",   "VBP",   "P1",   "D",    "ddd"),
+    ("XMB",   "pmosHV", "4u",    "1u",   1, "NG",    "VBP",   "TRIML", "D",   "ddd"),
     ("XMPO",  "pmosHV", "80u",   "0.5u", 8, "OUT",   "TRIML", "VDDA", "D",    "ddd"),
 ]
 for entry in MOS:
@@ -261,6 +264,7 @@ TIES = [
     ("TC3", "ptap1", 8, "VSS", "C", "d"),
     ("TD1", "ntap1", 10, "VDDA", "D", "d"), ("TD2", "ntap1", 10, "VDDA", "D", "d"),
     ("TD3", "ntap1", 10, "VDDA", "D", "d"), ("TD4", "ntap1", 10, "VDDA", "D", "d"),
+    ("TD5", "ntap1", 10, "VDDA", "D", "d"),
     ("TZP", "ntap1", 8, "VDDA", "pair", "d"),
 ]
 for entry in TIES:
@@ -271,12 +275,12 @@ for entry in TIES:
 # stack the item on the one before it, moved right and up by those amounts.
 ROWS = {
     "pair": ["TP3", "XCCP", "XMZP", "TZP", "TP1", ("PAIR", 0), "TP2", "XMZN", "XCCN", "TP4"],
-    "A": ["TA1", "XMSN", "XMRK", "XMRN1", "XMRN2", "TA2", ("XMT", 0), "XMGR", "TA3",
-          "XMA", "XMNO", "TA4"],
+    "A": ["TA1", "XMRK", "XMSD", "XMSN", "TA2", ("XMT", 0), "XMGR", "TA3",
+          "XMRN2", "XMA", "XMRN1", "XMNO", "TA4"],
     "C": ["TC1", "XMGB", "XMGA", ("TC3", -13.0), ("XMBP", -8.5), ("XMCP", -2.8), ("XMCN", 2.8),
           ("XMBN", 8.5), "TC2"],
-    "D": ["TD1", "XRLP", ("XRLN", 2.0, 1.6), "TD4", ("XMLP", -4.0), ("XMLN", 4.0), "TD2",
-          "XMSP", "XMGS", "XMRS", "XMRP1", "XMRP2", "XMB", "XMPO", "TD3"],
+    "D": ["TD1", "XRLP", ("XRLN", 2.0, 1.6), "TD4", "XMGS", ("XMLP", -4.0), ("XMLN", 4.0), "TD2",
+          "XMRS", "XMSC", "XMSR", "XMSP", "TD5", "XMRP2", "XMB", "XMRP1", "XMPO", "TD3"],
 }
 BANDS = ["A", "ch1", "pair", "ch2", "C", "ch3", "D"]
 TOP_ALIGNED = ["A"]  # every pin of row A goes up
