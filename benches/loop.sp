@@ -23,7 +23,7 @@ VBREAK INN OUT dc 0 ac 1
 .param ns_b_e2=0 ns_b_g1=0 ns_b_g2=0 ns_b_o1=0 ns_b_su1=0 ns_b_su2=0 ns_b_vc1=0
 .param ns_b_vc2=0 ns_b_vn1=0 ns_b_vn2=0 ns_b_vp1=0 ns_b_vp2=0 ns_b_vr1=0 ns_a_e=0
 .param ns_a_cp=0 ns_a_cn=0 ns_a_ng=0 ns_a_vg=0 ns_a_y=0 ns_a_sn=0 ns_a_sp=0 ns_a_vbn=0
-.param ns_a_vbp=0 ns_a_p1=0 ns_a_n1=0 ns_a_zn=0 ns_a_zp=0
+.param ns_a_vbp=0 ns_a_p1=0 ns_a_n1=0 ns_a_zn=0 ns_a_zp=0 ns_a_ns=0 ns_a_sr=0
 .nodeset v(pb)={ns_pb} v(pc)={ns_pc} v(nb)={ns_nb} v(nc)={ns_nc} v(bokh)={ns_bokh}
 .nodeset v(out)={ns_out} v(inn)={ns_inn} v(triml)={ns_triml} v(trimr)={ns_trimr}
 .nodeset v(xbias.a)={ns_b_a} v(xbias.d)={ns_b_d} v(xbias.dl)={ns_b_dl}
@@ -40,7 +40,7 @@ VBREAK INN OUT dc 0 ac 1
 .nodeset v(xopamp.vg)={ns_a_vg} v(xopamp.y)={ns_a_y} v(xopamp.sn)={ns_a_sn}
 .nodeset v(xopamp.sp)={ns_a_sp} v(xopamp.vbn)={ns_a_vbn} v(xopamp.vbp)={ns_a_vbp}
 .nodeset v(xopamp.p1)={ns_a_p1} v(xopamp.n1)={ns_a_n1} v(xopamp.zn)={ns_a_zn}
-.nodeset v(xopamp.zp)={ns_a_zp}
+.nodeset v(xopamp.zp)={ns_a_zp} v(xopamp.ns)={ns_a_ns} v(xopamp.sr)={ns_a_sr}
 .option method=gear
 
 .control
@@ -60,7 +60,7 @@ foreach node a d dl e low ok okb vb vref x a1 b1 c1 c2 ct dp e2 g1 g2 o1 su1 su2
   let seed = v(xbias.$node)[length(v(xbias.$node)) - 1]
   alterparam ns_b_$node = $&seed
 end
-foreach node e cp cn ng vg y sn sp vbn vbp p1 n1 zn zp
+foreach node e cp cn ng vg y sn sp vbn vbp p1 n1 zn zp ns sr
   let seed = v(xopamp.$node)[length(v(xopamp.$node)) - 1]
   alterparam ns_a_$node = $&seed
 end
