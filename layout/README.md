@@ -10,12 +10,14 @@ The cell is built from rows, from the bottom:
 
 | Row | Contents |
 |---|---|
-| A | tail XMT on the pair's axis, XMGR, the class-AB control sink, replica NMOS, XMA and the NMOS output device |
+| A | the class-AB control sink XMSN with its diode XMSD and the replica sink XMRK, tail XMT on the pair's axis, XMGR, the replica NMOS XMRN2 and XMRN1, XMA and the NMOS output device |
 | pair | XCCP with XMZP, the input pair, XMZN with XCCN |
 | C | collector cascodes and their bleed sinks, mirrored about the axis, and the cascode gate bias |
-| D | one NWell with the mirror loads (XMLP and XMLN on the axis), the rppd load resistors, the replica PMOS and the PMOS output device |
+| D | one NWell with the rppd load resistors, XMGS, the mirror loads (XMLP and XMLN on the axis), the replica source XMRS, the control source XMSP with its copy XMSR and cascode XMSC, the replica PMOS XMRP2 and XMRP1, XMB and the PMOS output device |
 
 The input pair is four unit npn13G2 a side in two rows, ABBA over BAAB. The top row is mirrored so that both rows face the channel between them, where the emitter, collector and base tracks of the pair run. The tail sits below the pair on its axis and the collector cascodes sit above it, one each side of the axis. The emitter and collector nets leave the pair on Metal4 straight through the array. Each Miller capacitor (cap_cmim, 31 by 31 um) sits beside the pair with its nulling device next to it, and both plates come out at its lower edge: the bottom plate (OUT) on a Metal5 tab, the top plate on TopMetal1 down to a Metal5 island 1 um clear of the bottom plate.
+
+Each replica sits next to the device whose density it copies, so that a gradient along the row moves both alike: XMRN1 beside XMNO, XMRP1 beside XMPO, XMRN2 and XMRP2 beside the floating devices XMA and XMB, XMSD beside the sink XMSN, and XMSR beside the source XMSP.
 
 Substrate ties (ptap1) sit in every NMOS row and beside the pair. Well ties (ntap1, 1 um wide for NBL.a) sit in the PMOS well and in the small well of XMZP. The rppd loads lie inside the PMOS well, since their bulk is VDDA in the schematic.
 
@@ -37,19 +39,19 @@ A device is one line of the `MOS` table (PCell, w, l, ng, nets, row, and the dir
 
 | Result (extracted core) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Phase margin into 5 pF (deg), at least 55 | 70.48 | 68.68 | 69.78 |
-| Unity-gain frequency (MHz) | 6.82 | 6.23 | 7.82 |
+| Phase margin into 5 pF (deg), at least 55 | 78.08 | 80.78 | 74.84 |
+| Unity-gain frequency (MHz) | 7.42 | 6.57 | 8.61 |
 
 | Rule margin (um) | Value |
 |---|---|
-| LU.b | 4.835 |
+| LU.b | 4.771 |
 | M1.e | 1.470 |
 | M2.e | 0.085 |
 | M5.e | 0.960 |
-| M5.f | 42.780 |
+| M5.f | 49.040 |
 | M1.f, M2.f, M3.e, M3.f, M4.e, M4.f, TM2.bR | none |
 
-The cell is 121.0 by 112.8 um (13658 um2) with 422 fF of extracted wiring capacitance. At the eight crossing corners the extracted core's phase margin lies between 66.7 deg (ff, 3.0 V, 100 C) and 73.5 deg (ss, 3.6 V, -40 C), from single runs of the loop bench outside CI.
+The cell is 132.3 by 114.4 um (15131 um2) with 524 fF of extracted wiring capacitance. At the eight crossing corners the extracted core's phase margin lies between 74.3 deg (ff, 3.0 V, 100 C) and 81.6 deg (ss, 3.6 V, -40 C), from single runs of the loop bench outside CI.
 
 ```
 make gds             # draw build/gds/opamp.gds
