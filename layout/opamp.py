@@ -228,7 +228,7 @@ MOS = [
     ("XMLP",  "pmosHV", "20u",   "4u",   1, "TRIML", "TRIMR", "SP",   "D",    "ddd"),
     ("XMSP",  "pmosHV", "20u",   "4u",   1, "TRIML", "PB",    "VDDA", "D",    "ddd"),
     ("XMSR",  "pmosHV", "20u",   "4u",   1, "SR",    "PB",    "VDDA", "D",    "ddd"),
-    ("XMSC",  "pmosHV", "8u",    "1u",   1, "NS",    "VBP",   "SR",   "D",    "ddd"),
+    ("XMSC",  "pmosHV", "8u",    "1u",   1, "NS",    "PC",    "SR",   "D",    "ddd"),
     ("XMGS",  "pmosHV", "4u",    "2u",   1, "VG",    "PB",    "VDDA", "D",    "ddd"),
     ("XMRS",  "pmosHV", "20u",   "4u",   1, "VBN",   "PB",    "VDDA", "D",    "ddd"),
     ("XMRP1", "pmosHV", "4u",    "0.5u", 1, "P1",    "P1",    "VDDA", "D",    "ddd"),
@@ -460,10 +460,11 @@ for net in sorted({n for nets in nets_in.values() for n in nets}):
         low, high = span[(channel, net)]
         span[(channel, net)] = (min(low, x), max(high, x))
 
-# tracks
+# tracks; one that serves a single stub is stretched to Metal3's least area
 for (channel, net), (low, high) in span.items():
     y = track_y(channel, net)
-    box(top, "Metal3", low - 0.2, y - WIRE / 2, high + 0.2, y + WIRE / 2)
+    reach = max(0.2, (0.8 - (high - low)) / 2)
+    box(top, "Metal3", low - reach, y - WIRE / 2, high + reach, y + WIRE / 2)
 
 # Thick oxide over each MOS row in one piece, 0.5 beyond every device, so no
 # gaps narrower than TGO.b are left between neighbours
@@ -482,7 +483,7 @@ for names in NWELL_ISLANDS:
         max(b.right for b in boxes), max(b.top for b in boxes))
 
 # Ports on their tracks, and text on the inner nets that benches probe. A
-# port that no device uses (NC, PC) gets a pad of its own beside the spine.
+# port that no device uses (NC) gets a pad of its own beside the spine.
 height = band_y[BANDS[-1]][1]
 spare = 0
 for net in PORTS + PROBED:
