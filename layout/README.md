@@ -25,7 +25,7 @@ Substrate ties (ptap1) sit in every NMOS row and beside the pair. Well ties (nta
 
 Every pin gets a vertical Metal2 stub to a horizontal Metal3 track of its net in the channel above or below its row. A channel holds one track per net. A net that reaches more than one channel is joined by a Metal4 trunk: the pair's nets (E, CP, CN, and INP and INN if they are ever needed outside the pair) on the axis, every other net on the spine at the right edge. Where a stub from below and a stub from above lie within 0.41 um of each other, the lower stub's net must get the lower track, and the script orders the tracks by those pairs. When no order exists it stops and names the nets, and the fix is to move one of the devices.
 
-The ports (INP, INN, OUT, VDDA, VSS, NB, PB, NC, PC, TRIML, TRIMR) are labelled on Metal3 pin shapes in the top cell. NC and PC have no device in the op amp and get a pad each beside the spine. The inner nets that benches probe (CP, CN, E, NG, ZP, ZN, VG, VBN, VBP) carry text labels in the top cell.
+The ports (INP, INN, OUT, VDDA, VSS, NB, PB, NC, PC, TRIML, TRIMR) are labelled on Metal3 pin shapes in the top cell. NC has no device in the op amp and gets a pad beside the spine. The inner nets that benches probe (CP, CN, E, NG, ZP, ZN, VG, VBN, VBP) carry text labels in the top cell.
 
 ## Changing the circuit
 
@@ -39,8 +39,8 @@ A device is one line of the `MOS` table (PCell, w, l, ng, nets, row, and the dir
 
 | Result (extracted core) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Phase margin into 5 pF (deg), at least 55 | 78.08 | 80.78 | 74.84 |
-| Unity-gain frequency (MHz) | 7.42 | 6.57 | 8.61 |
+| Phase margin into 5 pF (deg), at least 55 | 78.17 | 80.92 | 74.89 |
+| Unity-gain frequency (MHz) | 7.42 | 6.58 | 8.61 |
 
 | Rule margin (um) | Value |
 |---|---|
@@ -51,7 +51,7 @@ A device is one line of the `MOS` table (PCell, w, l, ng, nets, row, and the dir
 | M5.f | 49.040 |
 | M1.f, M2.f, M3.e, M3.f, M4.e, M4.f, TM2.bR | none |
 
-The cell is 132.3 by 114.4 um (15131 um2) with 524 fF of extracted wiring capacitance. At the eight crossing corners the extracted core's phase margin lies between 74.3 deg (ff, 3.0 V, 100 C) and 81.6 deg (ss, 3.6 V, -40 C), from single runs of the loop bench outside CI.
+The cell is 132.3 by 114.9 um (15199 um2) with 520 fF of extracted wiring capacitance. The figures are from `signoff run signoff/opamp.toml` on this layout, without mismatch.
 
 ```
 make gds             # draw build/gds/opamp.gds
