@@ -57,3 +57,27 @@ In the same run 6 of 60 replays stopped with "timestep too small" on a bias-core
 ## Stress transient stopped at fast_hot and 3.0 V
 
 The stress run at fast_hot and 3.0 V stopped at 22 us, while VDDD ramped, with "timestep too small" in the bias core. Stricter pivoting did not help. The deck used Gear integration from its first version with no recorded reason, and with the trapezoidal rule the same run goes through (vce_max_v 1.27 V, polarity_v 0.80 V), so the stress deck now uses it.
+
+## Sign-off run too long for a small machine
+
+The trim replay ran each of its fifteen points as a 20 us transient from zero, and the gain bench settled each of its five settings the same way, so one mismatch sample took 86 s and 33 s at tt, and the whole CI run about 540 CPU minutes. Each sample is now settled once (a 10 us transient from zero in the reset state), and every further point is a DC solution in one ngspice process, seeded with the node voltages of the solved point whose controls differ least from the new ones, with the switch levels taken from the new controls. A point costs about 1 s. Both processes print the drawn sizes of three comparator and trim DAC devices, and the replay stops if they differ, since both must solve the same mismatch draw. At tt the replay now takes 20 s and the gain bench 11 s a sample, and for seeds 1 and 2 at tt both give the codes and gain errors of the old benches, with offsets within 0.04 uV (signoff sim trim_search gain --samples 2, old and new benches). The power-up deck's print step went from 10 ns to 100 ns, which took its run from 125 s to 80 s with the same figures to the last digit.
+
+## Seeded operating point lost going back to calibration
+
+The first version seeded each replay point with the previous point's voltages. At slow_cold two of four samples failed on the first calibration point after a normal-operation point, where gmin stepping did not converge, although every search step from calibration state to calibration state did. Each point is now seeded from the solved point with the fewest controls unlike its own, which is the settled reset state or an earlier search point for every calibration point.
+
+## Self-heating back on in the extracted op amp
+
+Every npn13G2 of the schematics sets selft=0, because the kit model's thermal node goes to NaN at -40 C and 100 C. Magic's extraction drops instance parameters, so the extracted pair ran with self-heating on and the DC solution failed at both ends of the temperature range. Every deck and command bench now sets the kit's default with `alterparam npn13g2 selft=0` and a reset before its first analysis.
+
+## Device probes on the extracted op amp
+
+The stability bench read gm and gds of the output and nulling devices by their schematic names. Extraction renames every device and splits each finger into a device of its own, so the probes failed on the drawn core. The bench is now a command bench that finds the devices by their nets in the netlist it is given (a nulling device by its two channel nets, an output device by its gate and OUT), sums gm over the output fingers and gds over the nulling fingers, and seeds its DC solution from a 10 us settling transient.
+
+## Layout: first DRC and LVS runs of the op amp
+
+The first drawn op amp failed the kit's DRC on TGO.a (thick-oxide row too close to tie active), M1.d (gate Metal1 area), Act.b and pSD.b (npn row pitch of 7.2 um) and M2.b and V2.b (same-net stubs 0.25 um apart). A 0.5 um thick-oxide margin, longer gate bars, a 7.5 um npn row pitch and merged same-net stubs fixed them. LVS then found an extra PMOS where a stacked rppd head overlapped a well tie, because the placement cursor did not advance past stacked items. After the class-AB rework the longer PMOS row broke LU.a (P+ in the well more than 20 um from a well tie) near its right end, which a well tie between XMSP and XMRP2 fixed, and a Metal3 track serving a single stub (PC, once XMSC took its gate from it) fell under Metal3's least area until such tracks were stretched to 0.8 um.
+
+## Layout: substrate tie distance by the project's own measure
+
+The kit's deck passed the first layout, but the project's own LU.b measure gave only 0.2 um of margin at the bleed sink XMBP. A substrate tie in the cascode row brought it to 4.8 um.
