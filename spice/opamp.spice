@@ -43,36 +43,49 @@ XRLP VDDA SP VDDA rppd w=0.5u l=38u
 XMLN TRIMR TRIMR SN VDDA sg13_hv_pmos w=20u l=4u
 XMLP TRIML TRIMR SP VDDA sg13_hv_pmos w=20u l=4u
 
-* class-AB control currents, 2.5 uA into the PMOS gate and out of the NMOS gate
-* Their noise reaches the first-stage output unshared, so they are kept small
-* and long, for their flicker noise.
+* class-AB control current, about 2.3 uA at tt, into the PMOS gate and out of the NMOS gate
+* Any difference between the two flows into the first stage as offset. The sink
+* mirrors XMSR, a copy of XMSP whose drain XMSC holds at the rest level of
+* TRIML, so the two match at every corner and share the noise of PB.
+* Long devices, for their flicker noise.
 XMSP TRIML PB VDDA VDDA sg13_hv_pmos w=20u l=4u
-XMSN NG NB VSS VSS sg13_hv_nmos w=15u l=6u
+XMSN NG NS VSS VSS sg13_hv_nmos w=15u l=6u
+XMSR SR PB VDDA VDDA sg13_hv_pmos w=20u l=4u
+XMSC NS VBP SR VDDA sg13_hv_pmos w=8u l=1u
+XMSD NS NS VSS VSS sg13_hv_nmos w=15u l=6u
 
-* replica stacks at 2 uA, every device at the density of its output device
-* VBP and VBN bias both the floating pair and the nulling devices
-XMRS VBN PB VDDA VDDA sg13_hv_pmos w=8u l=2u
-XMRN2 VBN VBN N1 VSS sg13_hv_nmos w=2u l=0.5u
-XMRN1 N1 N1 VSS VSS sg13_hv_nmos w=2u l=0.5u
-XMRK VBP NB VSS VSS sg13_hv_nmos w=4u l=2u
-XMRP2 VBP VBP P1 VDDA sg13_hv_pmos w=4u l=0.5u
+* replica stacks, fed by copies of XMSP and XMSN
+* Each output device and its replica have the same density, and so do each
+* floating device and the replica beside it, so the floating pair takes
+* half of the control current a side and the output devices 20 times it.
+XMRS VBN PB VDDA VDDA sg13_hv_pmos w=20u l=4u
+XMRN2 VBN VBN N1 VSS sg13_hv_nmos w=8u l=2u
+XMRN1 N1 N1 VSS VSS sg13_hv_nmos w=4u l=1u
+XMRK VBP NS VSS VSS sg13_hv_nmos w=15u l=6u
+XMRP2 VBP VBP P1 VDDA sg13_hv_pmos w=8u l=1u
 XMRP1 P1 P1 VDDA VDDA sg13_hv_pmos w=4u l=0.5u
 
-* floating class-AB pair, 1.25 uA each at rest
-XMA TRIML VBN NG VSS sg13_hv_nmos w=1.25u l=0.5u
-XMB NG VBP TRIML VDDA sg13_hv_pmos w=2.5u l=0.5u
+* floating class-AB pair
+* XMA is 2 um long: at 0.5 um its DIBL over a drain voltage that follows
+* VDDA (1.4 to 2.4 V) moved its VGS, and with it the NMOS nulling
+* resistance, by a factor of three over the corners.
+XMA TRIML VBN NG VSS sg13_hv_nmos w=4u l=2u
+XMB NG VBP TRIML VDDA sg13_hv_pmos w=4u l=1u
 
-* output devices, 40 uA at rest (20 times the replicas)
+* output devices, about 45 uA at rest at tt
+* XMNO is 1 um long, so its DIBL at 1.5 V against XMRN1 at one VGS stays small.
 XMPO OUT TRIML VDDA VDDA sg13_hv_pmos w=80u l=0.5u ng=8
-XMNO OUT NG VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4
+XMNO OUT NG VSS VSS sg13_hv_nmos w=80u l=1u ng=8
 
 * Miller capacitors, one per output device, each through its nulling device
-* the nulling gate sits one replica VGS beyond the node it connects, so its
-* overdrive is that of the output device and Rz follows 1/gm over corners
-* 1.44 pF each sets GBW near 9 MHz at tt and 6 MHz at slow_cold
-XMZP TRIML VBP ZP VDDA sg13_hv_pmos w=20u l=0.5u ng=2
+* A nulling device shares gate and source with its floating device, so it is
+* biased at the density of the replicas and its Rz follows 1/gm of its output
+* device. Each has the length of its floating device, because their threshold
+* voltages must agree. Rz is about 5 and 7.5 times 1/gm, which puts the
+* zero above the unity-gain frequency and gives 72 to 79 degrees.
+XMZP TRIML VBP ZP VDDA sg13_hv_pmos w=24u l=1u ng=3
 XCCP ZP OUT cap_cmim w=31u l=31u
-XMZN NG VBN ZN VSS sg13_hv_nmos w=10u l=0.5u
+XMZN NG VBN ZN VSS sg13_hv_nmos w=20u l=2u ng=2
 XCCN ZN OUT cap_cmim w=31u l=31u
 
 * wire loads on the high-impedance nodes
