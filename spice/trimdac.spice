@@ -48,6 +48,13 @@ XMC6 C6 PC S6 VDDA sg13_hv_pmos w=32u l=1u ng=64
 XML6 TRIML D6 C6 VDDA sg13_hv_pmos w=1u l=0.5u
 XMR6 TRIMR D6B C6 VDDA sg13_hv_pmos w=1u l=0.5u
 
+* centre cell: one unit into TRIML at all times, so the load currents balance
+* at mid-code (64 units against 63 plus this one) in normal operation
+XMSM SM PB VDDA VDDA sg13_hv_pmos w=0.5u l=12u ng=1
+XMCM CM PC SM VDDA sg13_hv_pmos w=0.5u l=1u ng=1
+XMLM TRIML VSS CM VDDA sg13_hv_pmos w=1u l=0.5u
+XMRM VSS VDDA CM VDDA sg13_hv_pmos w=1u l=0.5u
+
 * half-LSB cell: one unit into TRIML while CAL is high, into VSS after it,
 * so the search ends centred on zero and the shift leaves with CAL
 XMSH SH PB VDDA VDDA sg13_hv_pmos w=0.5u l=12u ng=1
