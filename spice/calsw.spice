@@ -3,8 +3,10 @@
 
 * VIN to INP, NMOS only: INP stops a VGS below VDDA, so with VIN at the top
 * rail the pair's cascodes keep conducting and the output cannot reverse
-* w = 6u gives about 1 kOhm at slow_cold, for noise
-XNIN VIN CALB INP VSS sg13_hv_nmos w=6u l=0.5u
+* Near that stop the switch runs in weak inversion and the pair's base
+* current drops across it, which ends the linear input range at 0 dB. Four
+* times the width moves that end up by 25 to 40 mV and lowers its noise.
+XNIN VIN CALB INP VSS sg13_hv_nmos w=24u l=0.5u
 
 * VCM to INP during calibration
 XNCI VCM CAL INP VSS sg13_hv_nmos w=4u l=0.5u
@@ -17,6 +19,14 @@ XPFB VOUT FBB INN VDDA sg13_hv_pmos w=4u l=0.5u
 * open window, VCM to INN
 XNCN VCM CMN INN VSS sg13_hv_nmos w=4u l=0.5u
 XPCN VCM CMNB INN VDDA sg13_hv_pmos w=4u l=0.5u
+
+* input clamp, carries nothing while the loop holds INP and INN together
+* A step of VIN from rail to rail lifts INP at once while INN follows VOUT,
+* which slews. Unclamped, the pair then saw 2.1 V of reverse VBE against the
+* kit's 1.6 V rating. One diode-connected device a direction holds INP - INN
+* near one threshold voltage.
+XDP INP INP INN VSS sg13_hv_nmos w=8u l=0.5u
+XDN INN INN INP VSS sg13_hv_nmos w=8u l=0.5u
 
 XWINP INP VSS cparasitic c=20f
 .ends calsw
