@@ -24,9 +24,10 @@ XPCN VCM CMNB INN VDDA sg13_hv_pmos w=4u l=0.5u
 * A step of VIN from rail to rail lifts INP at once while INN follows VOUT,
 * which slews. Unclamped, the pair then saw 2.1 V of reverse VBE against the
 * kit's 1.6 V rating. One diode-connected device a direction holds INP - INN
-* near one threshold voltage.
-XDP INP INP INN VSS sg13_hv_nmos w=8u l=0.5u
-XDN INN INN INP VSS sg13_hv_nmos w=8u l=0.5u
+* near one threshold voltage. PMOS, because NMOS diodes here stopped the
+* operating point of the whole amplifier from converging at slow_cold.
+XDP INN INN INP VDDA sg13_hv_pmos w=24u l=0.5u
+XDN INP INP INN VDDA sg13_hv_pmos w=24u l=0.5u
 
 XWINP INP VSS cparasitic c=20f
 .ends calsw
