@@ -45,13 +45,15 @@ XMLP TRIML TRIMR SP VDDA sg13_hv_pmos w=20u l=4u
 
 * class-AB control current, about 2.3 uA at tt, into the PMOS gate and out of the NMOS gate
 * Any difference between the two flows into the first stage as offset. The sink
-* mirrors XMSR, a copy of XMSP whose drain XMSC holds at the rest level of
-* TRIML, so the two match at every corner and share the noise of PB.
+* mirrors XMSR, a copy of XMSP, so the two match at every corner and share the
+* noise of PB. XMSC holds the drain of XMSR about 0.35 V below VDDA, close to
+* that of XMSP. Its gate is on PC: on VBP it closed a loop through XMRK that
+* rested at zero current in the gain bench's settling run at slow_cold.
 * Long devices, for their flicker noise.
 XMSP TRIML PB VDDA VDDA sg13_hv_pmos w=20u l=4u
 XMSN NG NS VSS VSS sg13_hv_nmos w=15u l=6u
 XMSR SR PB VDDA VDDA sg13_hv_pmos w=20u l=4u
-XMSC NS VBP SR VDDA sg13_hv_pmos w=8u l=1u
+XMSC NS PC SR VDDA sg13_hv_pmos w=8u l=1u
 XMSD NS NS VSS VSS sg13_hv_nmos w=15u l=6u
 
 * replica stacks, fed by copies of XMSP and XMSN
