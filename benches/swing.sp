@@ -1,9 +1,12 @@
 * gridtrim-pga linear input and output range at each gain
 * The range is the span of VIN about VCM over which the incremental gain
 * dVOUT/dVIN stays within 1% of its value at VCM, with the trim at mid-code in
-* normal operation. VIN ramps from VCM to each side and back, slowly enough
-* (under 10 V/ms at the output) to be a DC sweep, and the gains follow one
-* another in one transient.
+* normal operation. VIN ramps from VCM to each side and back with the output
+* moving at 10 V/ms at most, about the steepest slope of a full-scale 1 kHz
+* sine, and the gains follow one another in one transient. A transient was
+* taken because DC sweeps through the point where the pair cuts off failed
+* to converge at fast_hot. Near the rails at high gain the ramp reads a
+* narrower range than a DC sweep (0.12 V against 0.05 V at 24 dB, tt).
 
 * each gain has a 900 us slot: 20 us at VCM after the tap changes, then VIN
 * down and back in 440 us and up and back in 440 us, by 2.2 V / G or to a rail
@@ -85,10 +88,10 @@ foreach setting_db 0 6 12 18 24
   set up_to = "$&up_to"
   let index = index + 1
 
+  * a measure that fails keeps the -1 set before it, and nothing is printed
+  let at_vcm = -1
   meas tran at_vcm find slope at = $down_from
   let deviation = abs(slope / at_vcm - 1)
-
-  * a measure that fails keeps the -1 set before it, and nothing is printed
   let in_low = -1
   let out_low = -1
   let in_high = -1
@@ -97,7 +100,7 @@ foreach setting_db 0 6 12 18 24
   meas tran out_low find v(vout) when deviation = 0.01 rise = 1 from = $down_from to = $down_to
   meas tran in_high find v(vin) when deviation = 0.01 rise = 1 from = $up_from to = $up_to
   meas tran out_high find v(vout) when deviation = 0.01 rise = 1 from = $up_from to = $up_to
-  if in_low lt 0 or out_low lt 0 or in_high lt 0 or out_high lt 0
+  if at_vcm lt 0 or in_low lt 0 or out_low lt 0 or in_high lt 0 or out_high lt 0
     echo "swing at $setting_db dB: a ramp ended before the gain left its 1% band"
   else
     echo "in_low_{$setting_db}db_v = $&in_low"

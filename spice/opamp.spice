@@ -26,6 +26,12 @@ XMGB VG VG Y VSS sg13_hv_nmos w=2u l=1u
 XMGA Y Y E VSS sg13_hv_nmos w=8u l=1u
 * returns the 1 uA of the level shift so the pair keeps its 10 uA
 XMGR E NB VSS VSS sg13_hv_nmos w=2u l=2u
+* slows E, so that VG can follow it down through the diodes
+* When the bias starts during a supply ramp, E first rises and then falls
+* within 0.1 us while VG stays near VDDA, and VCE reached 1.41 V at slow_cold,
+* 3.6 V. About 0.2 pF here keeps it near 1.2 V. The same capacitor from VG
+* to E held VCE lower, but dragged E up with VG and gave 2 V of reverse VBE.
+XCE E VSS cap_cmim w=12u l=12u
 
 * collector cascodes, 5 uA each at the density of XMGB
 XMCP TRIML VG CP VSS sg13_hv_nmos w=10u l=1u
@@ -74,7 +80,7 @@ XMRP1 P1 P1 VDDA VDDA sg13_hv_pmos w=4u l=0.5u
 XMA TRIML VBN NG VSS sg13_hv_nmos w=4u l=2u
 XMB NG VBP TRIML VDDA sg13_hv_pmos w=4u l=1u
 
-* output devices, about 45 uA at rest at tt
+* output devices, 20 times the replicas, about 50 uA at rest at tt
 * XMNO is 1 um long, so its DIBL at 1.5 V against XMRN1 at one VGS stays small.
 XMPO OUT TRIML VDDA VDDA sg13_hv_pmos w=80u l=0.5u ng=8
 XMNO OUT NG VSS VSS sg13_hv_nmos w=80u l=1u ng=8
