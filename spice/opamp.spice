@@ -31,7 +31,10 @@ XMGR E NB VSS VSS sg13_hv_nmos w=2u l=2u
 * within 0.1 us while VG stays near VDDA, and VCE reached 1.41 V at slow_cold,
 * 3.6 V. About 0.2 pF here keeps it near 1.2 V. The same capacitor from VG
 * to E held VCE lower, but dragged E up with VG and gave 2 V of reverse VBE.
-XCE E VSS cap_cmim w=12u l=12u
+* An NMOS gate rather than a MIM capacitor, whose 55 mOhm series resistor
+* stopped the operating point of the stability bench at res_wcs_cap_bcs. A
+* PMOS gate to VDDA carried the supply ramp onto E instead.
+XCE VSS E VSS VSS sg13_hv_nmos w=6u l=10u
 
 * collector cascodes, 5 uA each at the density of XMGB
 XMCP TRIML VG CP VSS sg13_hv_nmos w=10u l=1u
