@@ -27,13 +27,11 @@ XMGA Y Y E VSS sg13_hv_nmos w=8u l=1u
 * returns the 1 uA of the level shift so the pair keeps its 10 uA
 XMGR E NB VSS VSS sg13_hv_nmos w=2u l=2u
 * slows E, so that VG can follow it down through the diodes
-* When the bias starts during a supply ramp, E first rises and then falls
-* within 0.1 us while VG stays near VDDA, and VCE reached 1.41 V at slow_cold,
-* 3.6 V. About 0.2 pF here keeps it near 1.2 V. The same capacitor from VG
-* to E held VCE lower, but dragged E up with VG and gave 2 V of reverse VBE.
-* An NMOS gate rather than a MIM capacitor, whose 55 mOhm series resistor
-* stopped the operating point of the stability bench at res_wcs_cap_bcs. A
-* PMOS gate to VDDA carried the supply ramp onto E instead.
+* When the bias starts on a supply ramp, E rises and falls again within
+* 0.1 us while VG stays near VDDA. Without it VCE reached 1.41 V at slow_cold,
+* 3.6 V. It is a gate, because the 55 mOhm series resistor of a MIM capacitor
+* stopped an operating point, and it goes to VSS, because to VG or to VDDA it
+* dragged E up and raised the reverse VBE.
 XCE VSS E VSS VSS sg13_hv_nmos w=6u l=10u
 
 * collector cascodes, 5 uA each at the density of XMGB
@@ -93,7 +91,7 @@ XMNO OUT NG VSS VSS sg13_hv_nmos w=80u l=1u ng=8
 * biased at the density of the replicas and its Rz follows 1/gm of its output
 * device. Each has the length of its floating device, because their threshold
 * voltages must agree. Rz is about 5 and 7.5 times 1/gm, which puts the
-* zero above the unity-gain frequency and gives 72 to 79 degrees.
+* zero above the unity-gain frequency and gives 71 to 79 degrees.
 XMZP TRIML VBP ZP VDDA sg13_hv_pmos w=24u l=1u ng=3
 XCCP ZP OUT cap_cmim w=31u l=31u
 XMZN NG VBN ZN VSS sg13_hv_nmos w=20u l=2u ng=2
