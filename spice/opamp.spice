@@ -26,6 +26,13 @@ XMGB VG VG Y VSS sg13_hv_nmos w=2u l=1u
 XMGA Y Y E VSS sg13_hv_nmos w=8u l=1u
 * returns the 1 uA of the level shift so the pair keeps its 10 uA
 XMGR E NB VSS VSS sg13_hv_nmos w=2u l=2u
+* slows E, so that VG can follow it down through the diodes
+* When the bias starts on a supply ramp, E rises and falls again within
+* 0.1 us while VG stays near VDDA. Without it VCE reached 1.41 V at slow_cold,
+* 3.6 V. It is a gate, because the 55 mOhm series resistor of a MIM capacitor
+* stopped an operating point, and it goes to VSS, because to VG or to VDDA it
+* dragged E up and raised the reverse VBE.
+XCE VSS E VSS VSS sg13_hv_nmos w=6u l=10u
 
 * collector cascodes, 5 uA each at the density of XMGB
 XMCP TRIML VG CP VSS sg13_hv_nmos w=10u l=1u
@@ -74,7 +81,7 @@ XMRP1 P1 P1 VDDA VDDA sg13_hv_pmos w=4u l=0.5u
 XMA TRIML VBN NG VSS sg13_hv_nmos w=4u l=2u
 XMB NG VBP TRIML VDDA sg13_hv_pmos w=4u l=1u
 
-* output devices, about 45 uA at rest at tt
+* output devices, 20 times the replicas, about 50 uA at rest at tt
 * XMNO is 1 um long, so its DIBL at 1.5 V against XMRN1 at one VGS stays small.
 XMPO OUT TRIML VDDA VDDA sg13_hv_pmos w=80u l=0.5u ng=8
 XMNO OUT NG VSS VSS sg13_hv_nmos w=80u l=1u ng=8
@@ -84,7 +91,7 @@ XMNO OUT NG VSS VSS sg13_hv_nmos w=80u l=1u ng=8
 * biased at the density of the replicas and its Rz follows 1/gm of its output
 * device. Each has the length of its floating device, because their threshold
 * voltages must agree. Rz is about 5 and 7.5 times 1/gm, which puts the
-* zero above the unity-gain frequency and gives 72 to 79 degrees.
+* zero above the unity-gain frequency.
 XMZP TRIML VBP ZP VDDA sg13_hv_pmos w=24u l=1u ng=3
 XCCP ZP OUT cap_cmim w=31u l=31u
 XMZN NG VBN ZN VSS sg13_hv_nmos w=20u l=2u ng=2
