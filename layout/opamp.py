@@ -209,6 +209,7 @@ DEVICES = {}
 MOS = [
     ("XMT",   "nmosHV", "20u",   "2u",   1, "E",     "NB",    "VSS",  "A",    "uuu"),
     ("XMGR",  "nmosHV", "2u",    "2u",   1, "E",     "NB",    "VSS",  "A",    "uuu"),
+    ("XCE",   "nmosHV", "6u",    "10u",  1, "VSS",   "E",     "VSS",  "A",    "uuu"),
     ("XMSN",  "nmosHV", "15u",   "6u",   1, "NG",    "NS",    "VSS",  "A",    "uuu"),
     ("XMSD",  "nmosHV", "15u",   "6u",   1, "NS",    "NS",    "VSS",  "A",    "uuu"),
     ("XMRK",  "nmosHV", "15u",   "6u",   1, "VBP",   "NS",    "VSS",  "A",    "uuu"),
@@ -258,6 +259,7 @@ DEVICES["XRLP"] = resistor("XRLP", "VDDA", "SP", "D")
 TIES = [
     ("TA1", "ptap1", 8, "VSS", "A", "u"), ("TA2", "ptap1", 8, "VSS", "A", "u"),
     ("TA3", "ptap1", 8, "VSS", "A", "u"), ("TA4", "ptap1", 8, "VSS", "A", "u"),
+    ("TA5", "ptap1", 8, "VSS", "A", "u"),
     ("TP1", "ptap1", 14, "VSS", "pair", "u"), ("TP2", "ptap1", 14, "VSS", "pair", "u"),
     ("TP3", "ptap1", 8, "VSS", "pair", "d"), ("TP4", "ptap1", 8, "VSS", "pair", "d"),
     ("TC1", "ptap1", 8, "VSS", "C", "d"), ("TC2", "ptap1", 8, "VSS", "C", "d"),
@@ -275,7 +277,7 @@ for entry in TIES:
 # stack the item on the one before it, moved right and up by those amounts.
 ROWS = {
     "pair": ["TP3", "XCCP", "XMZP", "TZP", "TP1", ("PAIR", 0), "TP2", "XMZN", "XCCN", "TP4"],
-    "A": ["TA1", "XMRK", "XMSD", "XMSN", "TA2", ("XMT", 0), "XMGR", "TA3",
+    "A": ["TA1", "XMRK", "XMSD", "XMSN", "TA2", ("XMT", 0), "XMGR", "TA3", "XCE", "TA5",
           "XMRN2", "XMA", "XMRN1", "XMNO", "TA4"],
     "C": ["TC1", "XMGB", "XMGA", ("TC3", -13.0), ("XMBP", -8.5), ("XMCP", -2.8), ("XMCN", 2.8),
           ("XMBN", 8.5), "TC2"],

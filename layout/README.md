@@ -10,7 +10,7 @@ The cell is built from rows, from the bottom:
 
 | Row | Contents |
 |---|---|
-| A | the class-AB control sink XMSN with its diode XMSD and the replica sink XMRK, tail XMT on the pair's axis, XMGR, the replica NMOS XMRN2 and XMRN1, XMA and the NMOS output device |
+| A | the class-AB control sink XMSN with its diode XMSD and the replica sink XMRK, tail XMT on the pair's axis, XMGR, the emitter-node capacitor XCE between two substrate ties, the replica NMOS XMRN2 and XMRN1, XMA and the NMOS output device |
 | pair | XCCP with XMZP, the input pair, XMZN with XCCN |
 | C | collector cascodes and their bleed sinks, mirrored about the axis, and the cascode gate bias |
 | D | one NWell with the rppd load resistors, XMGS, the mirror loads (XMLP and XMLN on the axis), the replica source XMRS, the control source XMSP with its copy XMSR and cascode XMSC, the replica PMOS XMRP2 and XMRP1, XMB and the PMOS output device |
@@ -39,8 +39,8 @@ A device is one line of the `MOS` table (PCell, w, l, ng, nets, row, and the dir
 
 | Result (extracted core) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Phase margin into 5 pF (deg), at least 55 | 78.17 | 80.92 | 74.89 |
-| Unity-gain frequency (MHz) | 7.42 | 6.58 | 8.61 |
+| Phase margin into 5 pF (deg), at least 55 | 77.66 | 80.54 | 74.21 |
+| Unity-gain frequency (MHz) | 7.53 | 6.65 | 8.76 |
 
 | Rule margin (um) | Value |
 |---|---|
@@ -51,7 +51,7 @@ A device is one line of the `MOS` table (PCell, w, l, ng, nets, row, and the dir
 | M5.f | 49.040 |
 | M1.f, M2.f, M3.e, M3.f, M4.e, M4.f, TM2.bR | none |
 
-The cell is 132.3 by 114.9 um (15199 um2) with 520 fF of extracted wiring capacitance. The figures are from `signoff run signoff/opamp.toml` on this layout, without mismatch.
+The cell is 132.3 by 114.9 um (15199 um2) with 527 fF of extracted wiring capacitance. The figures are from `signoff run signoff/opamp.toml` on this layout, without mismatch.
 
 ```
 make gds             # draw build/gds/opamp.gds
