@@ -29,7 +29,7 @@ The ports (INP, INN, OUT, VDDA, VSS, NB, PB, NC, PC, TRIML, TRIMR) are labelled 
 
 ## Changing the circuit
 
-A device is one line of the `MOS` table (PCell, w, l, ng, nets, row, and the direction of the drain, gate and source stubs) and one entry in `ROWS`, which places items left to right with a fixed gap. An entry with a number is pinned to the pair's axis plus that offset, and an entry with two numbers is stacked on the one before it. For example, an input clamp of two NMOS between INP and INN takes two lines in `MOS` and two names at the end of row C; INP and INN then get trunks on the axis.
+A device is one line of the `MOS` table (PCell, w, l, ng, nets, row, and the direction of the drain, gate and source stubs) and one entry in `ROWS`, which places items left to right with a fixed gap. An entry with a number is pinned to the pair's axis plus that offset, and an entry with two numbers is stacked on the one before it. For example, the emitter-node capacitor XCE took one line in `MOS` and one name in row A, beside a new substrate tie.
 
 ## Sign-off
 
