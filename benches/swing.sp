@@ -71,6 +71,10 @@ VSELB4 SELB4 0 pwl(0 {vdd} 3600u {vdd} 3601u 0)
 .nodeset v(xtrimdac.c6)={vdd-0.93} v(xtrimdac.cm)={vdd-0.72} v(xtrimdac.ch)=1.25
 
 .control
+* extraction drops each npn13G2's selft=0, so the kit's default is set to the
+* same; with self-heating on, the thermal node goes to NaN at -40 C and 100 C
+alterparam npn13g2 selft=0
+reset
 tran 0.5u 4500u 0 0.5u
 let slope = deriv(v(vout)) / (deriv(v(vin)) + 1e-12)
 
