@@ -2,7 +2,7 @@
 
 CONFIG := signoff/gridtrim.toml
 CORNERS := tt slow_cold fast_hot
-BENCHES := trim_search gain stability bandwidth powerup typ stress startup noise
+BENCHES := trim_search gain stability bandwidth powerup typ stress startup noise swing
 SEEDS ?= 20
 IVERILOG ?= iverilog
 PYTHON ?= python3
@@ -44,7 +44,7 @@ slow-ramp: $(LOGIC)
 # each block's shortest bench once at the crossing corners (outside CI); a run
 # that stops is recorded as failed, so the record is written in any case
 CROSSINGS := ss_3v6_cold,ff_3v0_hot,ss_3v0_hot,ff_3v6_cold,sf,fs,res_wcs_cap_bcs,res_bcs_cap_wcs
-CROSSING_BENCHES := stability bandwidth startup trim_search gain stress
+CROSSING_BENCHES := stability bandwidth startup trim_search gain stress swing
 crossings: $(LOGIC)
 	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 	  --out build/crossings

@@ -1,5 +1,7 @@
 """A mismatch sample settled once, then solved at further points as seeded operating points."""
 
+import fcntl
+import hashlib
 import os
 import re
 import subprocess
@@ -17,6 +19,18 @@ RESET_STATE = {**{name: 0 for name in CONTROLS}, "t6": 1, "cal": 1, "fb": 1}
 # come near its operating point, which the first seeded solution then refines.
 SETTLE = "tran 100n 10u 9.8u 100n uic"
 
+# A mismatch sample starts from the nominal state of its corner, every node
+# held at its nominal level for the initial solution and then released. The
+# ramp from zero is run on the nominal models alone: about one mismatch sample
+# in ten stopped in it with "timestep too small" (Design failures, "Ramps from
+# zero that stop"), while the nominal ramp at a corner either passes or fails
+# every time. The nominal state is kept under build/settled, named by a hash
+# of all that it depends on, so the samples of a corner share it.
+SETTLE_SAMPLE = "tran 100n 10u 9.8u 100n"
+NOMINAL_CACHE = "build/settled"
+MISMATCH_SECTION = re.compile(r"^(\.lib\s+\S+\s+\S+?)_mismatch[ \t]*$", re.IGNORECASE | re.MULTILINE)
+SEED_OPTION = re.compile(r"\bseed\s*=\s*\S+", re.IGNORECASE)
+
 # Drawn sizes of a few devices outside the drawn core, printed by both
 # processes: equal values show that both solved the same mismatch draw.
 DRAW_PROBES = [
@@ -26,6 +40,7 @@ DRAW_PROBES = [
 ]
 DRAW_MATCH = 1e-9
 END_MARK = "end of point"
+VCM_SOURCE = "VCMS VCMS 0 1.5"
 
 # Every npn13G2 of the schematics sets selft=0, and extraction drops instance
 # parameters, so the kit's default is set to the same. With self-heating on,
@@ -66,7 +81,7 @@ def circuit_lines(header, netlist, root, bench_lines):
         f".include {header}",
         f".include {netlist}",
         f".include {root}/spice/pga_analog.spice",
-        "VCMS VCMS 0 1.5",
+        VCM_SOURCE,
         "RCM VCMS VCM 10",
         "CL VOUT 0 5p",
         "XDUT VIN VCM VOUT VDDA VDDD 0 T0 T1 T2 T3 T4 T5 T6 TAP0 TAP1 TAP2 TAP3 TAP4",
@@ -80,7 +95,9 @@ def settle_text(header, netlist, root, bench_lines, raw):
     """Transient from zero in the reset state, supplies ramped in 1 us, writing its last point."""
     lines = ["* settling transient"]
     lines += [".param " + " ".join(f"{name}={value}" for name, value in RESET_STATE.items())]
-    lines += circuit_lines(header, netlist, root, bench_lines)
+    # VCM comes from a stage on the same supply, so it rises with VDDA
+    lines += [line if line != VCM_SOURCE else "VCMS VCMS 0 pwl(0 0 1u 1.5)"
+              for line in circuit_lines(header, netlist, root, bench_lines)]
     lines += [
         "VDDA VDDA 0 pwl(0 0 1u {vdd})",
         "VDDD VDDD 0 pwl(0 0 1u {vddd})",
@@ -180,11 +197,53 @@ def run_batch(deck, workdir, timeout=900):
     return output
 
 
-def settle(header, netlist, root, bench_lines, workdir):
-    """Node voltages of the sample in its reset state, from one transient."""
+def nominal_header(text):
+    """The header with each mismatch section of the kit swapped for the nominal one of the same corner.
+
+    Comments and the seed go too, so that every sample of a corner gives the same text.
+    """
+    lines = [line for line in MISMATCH_SECTION.sub(r"\1", text).splitlines() if not line.startswith("*")]
+    return "\n".join(SEED_OPTION.sub("", line) for line in lines) + "\n"
+
+
+def source_nodes(lines):
+    """Nodes tied to a voltage source in `lines`, in lower case; no initial condition may hold them."""
+    nodes = set()
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "vV" and len(words) >= 3:
+            nodes.update(word.lower() for word in words[1:3])
+    return nodes - {"0"}
+
+
+def settle_from_text(header, netlist, root, bench_lines, start, raw):
+    """Transient of the sample at full supply, started from the node voltages `start`."""
+    lines = ["* settling transient from the nominal state of the corner"]
+    lines += [".param " + " ".join(f"{name}={value}" for name, value in RESET_STATE.items())]
+    lines += circuit_lines(header, netlist, root, bench_lines)
+    lines += ["VDDA VDDA 0 {vdd}", "VDDD VDDD 0 {vddd}"]
+    held = source_nodes(lines)
+    lines += [f".ic v({node})={value:.9g}" for node, value in sorted(start.items()) if node not in held]
+    lines += [
+        ".option method=gear",
+        ".control",
+        *SELF_HEATING_OFF,
+        "reset",
+        SETTLE_SAMPLE,
+        "set filetype=ascii",
+        f"write {raw}",
+        *draw_commands(),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def transient_end(deck, text, workdir):
+    """Last point of the transient deck `text`, and the deck's output."""
     raw = workdir / "settle.raw"
-    deck = workdir / "settle.sp"
-    deck.write_text(settle_text(header, netlist, root, bench_lines, raw.name))
+    deck.write_text(text)
     output = run_batch(deck, workdir)
     failure = failure_in(output)
     if failure is not None:
@@ -193,6 +252,49 @@ def settle(header, netlist, root, bench_lines, workdir):
         raise RuntimeError("settling transient wrote no raw file")
     voltages = last_point(raw.read_text())
     raw.unlink()
+    return voltages, output
+
+
+def nominal_state(header, netlist, deck_text, workdir, depends=()):
+    """Node voltages at the end of the transient `deck_text(header)` on the nominal models of the corner.
+
+    The result is kept under build/settled, named by a hash of the nominal
+    header, the netlist, the deck and the files in `depends`, and a lock lets
+    the samples of a corner wait for the first of them rather than repeat it.
+    """
+    header_text = nominal_header(Path(header).read_text())
+    key = hashlib.sha256()
+    parts = [header_text, Path(netlist).read_text(), deck_text("HEADER")]
+    parts += [Path(path).read_text() for path in depends]
+    for part in parts:
+        key.update(part.encode() + b"\0")
+    cache = Path(__file__).resolve().parent.parent / NOMINAL_CACHE
+    cache.mkdir(parents=True, exist_ok=True)
+    stored = cache / f"{key.hexdigest()}.txt"
+    with open(cache / f"{key.hexdigest()}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not stored.exists():
+            place = Path(workdir) / "nominal"
+            place.mkdir(exist_ok=True)
+            (place / ".spiceinit").write_text(spiceinit())
+            (place / "header.spice").write_text(header_text)
+            voltages, _ = transient_end(place / "settle.sp", deck_text(place / "header.spice"), place)
+            partial = stored.with_suffix(".part")
+            partial.write_text("".join(f"{node} {value!r}\n" for node, value in sorted(voltages.items())))
+            partial.replace(stored)
+    try:
+        return {line.split()[0]: float(line.split()[1]) for line in stored.read_text().splitlines()}
+    except (IndexError, ValueError) as failure:
+        raise RuntimeError(f"unreadable nominal state {stored}: {failure}") from failure
+
+
+def settle(header, netlist, root, bench_lines, workdir):
+    """Node voltages of the sample in its reset state, settled from its corner's nominal state."""
+    start = nominal_state(header, netlist,
+                          lambda nominal: settle_text(nominal, netlist, root, bench_lines, "settle.raw"),
+                          workdir, [Path(root) / "spice/pga_analog.spice"])
+    text = settle_from_text(header, netlist, root, bench_lines, start, "settle.raw")
+    voltages, output = transient_end(workdir / "settle.sp", text, workdir)
     return voltages, draws(output)
 
 

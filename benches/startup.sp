@@ -3,13 +3,14 @@
 .param tramp=1u
 .option reltol=1e-4 method=gear
 
-VDD VDDA 0 DC {vdd} PWL(0 0 {tramp} {vdd})
+VDD VDDA 0 PWL(0 0 {tramp} {vdd})
 Xbias VDDA 0 NB PB NC PC BIAS_OK bias
 
 * the blocks the bias feeds in the amplifier, in their reset state: their
 * gate area (the trim DAC's 128 sources on PB and PC) sets the start-up time
 Xopamp VCMS OUT OUT VDDA 0 NB PB NC PC TRIML TRIMR opamp
-VCMS VCMS 0 1.5
+* VCM comes from a stage on the same supply, so it rises with VDDA
+VCMS VCMS 0 PWL(0 0 {tramp} 1.5)
 Xtrimdac TRIML TRIMR 0 0 0 0 0 0 VDDA VDDA VDDA VDDA VDDA VDDA VDDA 0
 + 0 VDDA PB PC VDDA 0 trimdac
 Xcomparator OUT VCMS 0 Q QB VDDA 0 NB PB comparator
@@ -30,34 +31,38 @@ XWNC NC 0 cparasitic c=100f
 XWPC PC 0 cparasitic c=100f
 CLS BIAS_OK 0 10f
 
-* With uic, ngspice starts nodes that have a nodeset from the nodeset value,
-* so each of them is also given an initial condition of zero.
-.ic v(NB)=0 v(PB)=0 v(NC)=0 v(PC)=0 v(xbias.A)=0 v(xbias.VB)=0 v(xbias.VREF)=0
-+ v(xbias.X)=0 v(xbias.DL)=0 v(xbias.LOW)=0 v(BIAS_OK)=0
-.nodeset v(NB)=0.7 v(PB)={vdd-0.8} v(NC)=1.1 v(PC)={vdd-1.3} v(xbias.A)=1.8 v(xbias.VB)=0.7
-+ v(xbias.VREF)=1.1 v(xbias.X)=0 v(xbias.DL)=0 v(xbias.LOW)=0.3 v(BIAS_OK)={vdd}
+* Each ramp starts from the operating point at zero supply, where every node
+* is at zero, rather than from uic: with uic the 1 ms ramp stopped at its
+* first step at fast_hot (Design failures, "Ramps from zero that stop").
 
 .control
+* extraction drops each npn13G2's selft=0, so the kit's default is set to the
+* same; with self-heating on, the thermal node goes to NaN at -40 C and 100 C
+alterparam npn13g2 selft=0
+reset
 save v(VDDA) v(BIAS_OK) i(VSINK)
 
 * both ramps
-tran 10n 50u 0 20n uic
+tran 10n 50u 0 20n
 set ramp1 = $curplot
 alterparam tramp=1m
 reset
-tran 0.1u 1.03m 0 0.1u uic
+tran 0.1u 1.03m 0 0.1u
 set ramp2 = $curplot
 
-* conducting current, from an operating point pushed into the conducting state
-reset
-op
-let ion = i(VSINK)
+* Conducting current, from the end of the 1 us ramp, 49 us after the supply
+* is up. The bias cell's monitor leaves no dependable DC solution from
+* nodesets, and the 1 ms run must end within 5% of this value anyway.
+setplot $ramp1
+let last = length(v(VDDA)) - 1
+let ion = i(VSINK)[last]
 if ion < 0.2u
-  echo bias does not conduct at its operating point
+  echo bias does not conduct at the end of the 1 us ramp
   let ion = 1
 end
 set ion = "$&ion"
-set vfull = "$&v(VDDA)"
+let vfull = v(VDDA)[last]
+set vfull = "$&vfull"
 
 * A core that never starts, or a BIAS_OK that is not high at the end, gives
 * 1000 us.

@@ -4,13 +4,15 @@ Design review
 The plan was reviewed once before any circuit was designed, by reading the
 specification, the plan and the locked limits and working cases by hand from
 the kit's model files. A second reading of the plan and the specification
-added three cases (S1 to S3). Nothing was simulated in either reading. The
-table below keeps each case with the fix that went into the plan and the run
-that now covers it. The state of a run is one of: run and passing, run and
+added three cases (S1 to S3). Nothing was simulated in either reading. A
+review of the first landing added R14 to R22, each with a simulated failing
+case. The table below keeps each case with the fix and the run that now
+covers it. The state of a run is one of: run and passing, run and
 failing, or not built yet. "signoff run" is the whole sign-off run of this
 revision with the sample counts of the locked rows, and "signoff sim" a
-single run of one bench at one corner without mismatch. Every figure is from
-the schematic.
+single run of one bench at one or more corners, with the sample count it
+names. The op amp is the extracted drawn core in every run of this revision;
+the other blocks are schematics.
 
 .. list-table::
    :header-rows: 1
@@ -132,8 +134,7 @@ the schematic.
      - No npn13G2 outside the input pair and the bias core, which sits under
        hv cascodes.
      - stress.vce_max_v is the largest of the pair's two sides and the bias
-       core's two branches. Run and passing: the core's devices reach 1.11 V
-       at slow_cold and 0.92 V at fast_hot (3.6 V).
+       core's two branches. STRESS_STATE
    * - S1
      - high
      - VIN at VDDA at 24 dB: INP's emitter follows to about 2.1 V, the input
@@ -151,7 +152,11 @@ the schematic.
        drawn core with parasitics, DRC errors or an LVS mismatch would pass.
      - A configuration of kind analog for the drawn op amp core, holding
        those rows at all three corners.
-     - Not built yet (pending: drawn core).
+     - signoff/opamp.toml, of kind analog, draws the op amp core, runs the
+       kit's DRC and LVS, extracts it and holds the loop's phase margin at
+       three corners. Every bench of the whole amplifier simulates the
+       extracted core in place of the op amp's schematic. Run and passing
+       (signoff run signoff/opamp.toml: phase margin 74.2 to 80.5 degrees).
    * - S3
      - medium
      - A start-up that relies on the supply's slope never starts on a 1 ms
@@ -159,8 +164,95 @@ the schematic.
        reads near zero.
      - Measure against the conducting operating point found separately, and
        fail when the current never reaches it.
-     - The start-up bench takes its reference from a separate operating
-       point of the conducting core, runs 1000 us when the core fails to
-       start, and loads the bias with the real op amp, trim DAC and
-       comparator. Run and passing: 4.07 us at slow_cold (signoff sim
-       startup).
+     - The start-up bench takes its reference from the end of a separate
+       run on a 1 us ramp, 49 us after the supply is up, gives 1000 us when
+       the core never reaches it or BIAS_OK stays low, and loads the bias
+       with the real op amp, trim DAC and comparator. Run and passing: 2.99,
+       5.92 and 1.48 us at tt, slow_cold and fast_hot (signoff sim startup,
+       three corners).
+   * - R14
+     - high
+     - The whole .ci/run took about 540 CPU minutes; each trim replay
+       sample ran 15 transients from zero.
+     - Each sample settled once, further points solved as DC solutions
+       seeded from that state; print steps no finer than the figures need.
+     - .ci/run prints its wall time and CPU minutes. Run: the previous
+       revision's CI run took 89.6 CPU minutes in 730 s; trim replay 20 s
+       and gain 11 s a sample at tt with the same codes and gain errors as
+       the old benches for seeds 1 and 2.
+   * - R15
+     - high
+     - BIAS_OK's rising threshold had a sigma of 60 to 81 mV, from the
+       single-unit npn of the reference, so some parts would never assert
+       it at 3.0 V.
+     - A new monitor: a comparator of eight npn units against 64 across a
+       divider of VDDA, latched with hysteresis from the divider, and
+       thresholds set from the amplifier's headroom.
+     - Run and failing, not in this revision: the redesign met a rising
+       sigma of 11.8 to 14.6 mV on 59 of 60 samples but broke the AC
+       benches' operating points (Design failures, "Supply monitor redesign
+       not landed"); the monitor bench comes with the monitor. Listed in
+       signoff/pending.
+   * - R16
+     - medium
+     - A one-cycle drop of BIAS_OK after READY left a gain tap closed
+       through all seven decisions.
+     - SETTLE clears the tap once FB is closed.
+     - An Icarus test drops BIAS_OK for one cycle at eleven points of the
+       sequence and fails on a closed tap during any decision. Run and
+       passing; the old logic fails it at four of them.
+   * - R17
+     - medium
+     - A VIN step from 0 V to VDDA at 0 dB put 2.14 V of reverse VBE on
+       the pair at fast_hot, 3.6 V.
+     - PMOS diode clamps between INP and INN in the calibration switches.
+     - stress.vbe_reverse_v held to 1.6 V by the project's row
+       reverse_vbe. REVERSE_STATE
+   * - R18
+     - medium
+     - The output range at low gains was unstated, and the README called
+       the output rail-to-rail.
+     - The range is measured and stated at each gain and corner, and the
+       README gives it.
+     - The swing bench finds where the incremental gain leaves a 1% band
+       at each gain, held by the project's rows output_low_* and
+       output_high_* at 3.0 V; run and passing on the previous revision (0
+       dB: 0.77 to 1.97 V at slow_cold, signoff sim swing, three corners).
+   * - R19
+     - medium
+     - The NMOS nulling device's Rz times gm spread from 4.6 to 15.6 over
+       the crossings.
+     - Both nulling devices biased from replicas that follow their output
+       devices' overdrive.
+     - stability prints both ratios at every corner. Run on the extracted
+       core at tt: 5.34 (PMOS) and 7.46 (NMOS); on the schematic over the
+       three corners and eight crossings 5.15 to 5.53 and 6.89 to 8.21.
+   * - R20
+     - low
+     - The trim replay did not include the comparator's offset.
+     - Each sample's comparator trip is measured on the same netlist and
+       referred to the input through the open window's gain.
+     - trim_search prints cmp_trip_mv and cmp_share_uv. Run: -2.9 to 3.1
+       uV at tt, seeds 1 and 2 (signoff sim trim_search).
+   * - R21
+     - low
+     - 1.9 to 2.1 mV of systematic offset at mid-code.
+     - The trim DAC's centre unit and the class-AB control's currents
+       balanced.
+     - trim_search prints untrimmed_uv; without mismatch -21, -33 and +11
+       uV at tt, slow_cold and fast_hot on the previous revision (signoff
+       sim trim_search, no mismatch).
+   * - R22
+     - high
+     - Transients from zero stopped with "timestep too small" in the bias
+       core's XQ1.
+     - Two causes removed (inputs driven above an unpowered supply, uic on
+       the 1 ms start-up ramp);
+       mismatch samples of benches not about start-up start from the
+       nominal state of their corner. One cause is not found: runs still
+       stop while VDDD passes about 0.5 to 0.65 V or a latch flips (Design
+       failures, "Ramps from zero that stop").
+     - Still open for the start-up benches: the start-up bench passes at
+       the three corners, while power-up stops at slow_cold seed 2 and
+       stress at fast_hot, 3.6 V (signoff sim, this revision); the rows
+       left without a value are in signoff/pending.

@@ -141,3 +141,39 @@ def test_nearest_takes_the_latest_on_a_tie():
     second = ({"t0": 0}, "second")
     assert settled.nearest([first, second], {"t0": 1}) == "second"
     assert settled.nearest([], {"t0": 1}) is None
+
+
+def test_nominal_header_drops_mismatch_seed_and_comments():
+    header = ("* tt sample 2\n"
+              ".lib /kit/cornerMOShv.lib mos_ss_mismatch\n"
+              ".lib /kit/cornerHBT.lib hbt_wcs_mismatch\n"
+              ".lib /kit/cornerDIO.lib dio_tt\n"
+              ".option seed=2 reltol=1e-4\n"
+              ".temp -40\n")
+    nominal = settled.nominal_header(header)
+    assert ".lib /kit/cornerMOShv.lib mos_ss\n" in nominal
+    assert ".lib /kit/cornerHBT.lib hbt_wcs\n" in nominal
+    assert ".lib /kit/cornerDIO.lib dio_tt\n" in nominal
+    assert "mismatch" not in nominal and "seed" not in nominal and "sample" not in nominal
+    assert "reltol=1e-4" in nominal and ".temp -40" in nominal
+    # two samples of one corner give the same text, so they share one nominal state
+    assert settled.nominal_header(header.replace("seed=2", "seed=17").replace("sample 2", "sample 17")) == nominal
+
+
+def test_nominal_header_keeps_a_nominal_section_named_like_mismatch():
+    # only the section name's ending counts, not a path that holds the word
+    header = ".lib /kit/mismatch_models/cornerRES.lib res_typ\n"
+    assert settled.nominal_header(header) == header
+
+
+def test_source_nodes_are_both_ends_of_each_voltage_source():
+    lines = ["VDDA VDDA 0 {vdd}", "VSIG SIG VCMS dc 0 ac 1", "RIN SIG VIN 1k", "XDUT VIN VCM VOUT pga", "* VX a b"]
+    assert settled.source_nodes(lines) == {"vdda", "sig", "vcms"}
+
+
+def test_settle_from_holds_no_source_node():
+    start = {"vdda": 3.3, "vout": 1.5, "xdut.nb": 0.7, "t6": 1.2}
+    text = settled.settle_from_text("h.spice", "n.spice", "/root", ["VSIG SIG VCMS dc 0"], start, "s.raw")
+    assert ".ic v(vout)=1.5" in text and ".ic v(xdut.nb)=0.7" in text
+    assert ".ic v(vdda)" not in text and ".ic v(t6)" not in text
+    assert " uic" not in text

@@ -81,3 +81,18 @@ The first drawn op amp failed the kit's DRC on TGO.a (thick-oxide row too close 
 ## Layout: substrate tie distance by the project's own measure
 
 The kit's deck passed the first layout, but the project's own LU.b measure gave only 0.2 um of margin at the bleed sink XMBP. A substrate tie in the cascode row brought it to 4.8 um.
+
+## Ramps from zero that stop
+
+Transients that ramp the supplies from zero stopped now and then with "timestep too small", the solver naming the bias core's XQ1 or a pair device of the op amp. The 10 us settling transient of the trim and gain benches was run on 60 mismatch samples (20 seeds at each of tt, ss at -40 C and 3.0 V, ff at 100 C and 3.6 V, outside signoff, from headers that name the kit's sections directly), with the redesigned bias cell of the next entry.
+
+- The settling deck held VCM at 1.5 V from time zero, so it drove the unpowered amplifier through its input junctions, and 17 of 120 runs stopped at 45 ns, at 0.15 V of supply. VCM comes from a stage on the same supply, so the settling ramp and the start-up bench now bring VCM up with VDDA.
+- In the redesigned cell the hold signal DL and the signal OFF are pulled up by 200 um PMOS devices. On a 1 us ramp their channels took their charge partly from DL and OFF, which fell to -0.35 V, so the hold that should keep the core off at low supply was never on. A 0.15 pF capacitor from each to VDDA carried them up with the supply.
+- The start-up bench's 1 ms ramp, started with uic, stopped at its first step at fast_hot. Both ramps now start from the operating point at zero supply.
+- With these fixes 4 to 9 of 60 mismatch samples still stopped, mostly at 0.4 to 0.65 us (VDDA 1.5 to 2.0 V). Tighter and looser solver settings (abstol 1e-10 and 1e-9, gmin, itl4, the trapezoidal rule, a 10 ns step limit, no device bypass), the kit model's quasi-saturation, avalanche and substrate parameters set to zero in a copy, the npn mismatch turned off, and hold devices on XQ1's and XQ2's collectors each changed which seeds stopped, not how many (abstol 1e-9 stopped 52). Moving XQ1's line after XQ2H's moved the blame to XQ2A with the same count: ngspice names the first npn13G2 in its list whose current test fails, so XQ1 is not the cause. A DC solution from nodesets of the settled state failed as well. Ramping VCM and VIN's source with VDDA and starting from the operating point at zero supply in the stress and power-up decks made them worse on the current bias cell (stress stopped at four of six corner and supply pairs at 3.4 to 4.2 us), so those decks keep their ramps as they were. The cause is not found.
+
+Benches whose subject is not start-up therefore start a mismatch sample from the settled state of its corner on the nominal models: that ramp is run once a corner (its result is kept under build/settled, named by a hash of the netlist, the nominal header and the deck), and the sample's own 10 us transient starts with every node held at the nominal state for its initial solution. In the same 60 samples all 60 settled. The start-up, power-up and stress benches keep their ramps from zero; they run without mismatch or at two fixed seeds, so their result repeats, but a new seed or a changed netlist can stop one, as power-up at tt seed 2 stops.
+
+## Supply monitor redesign not landed
+
+BIAS_OK's rising threshold had a sigma of 60 to 81 mV, mostly from the single-unit npn behind the monitor's reference. A new monitor compares eight npn units against 64 across a divider of VDDA, with a latch and hysteresis from the divider. On a slow supply sweep (a monitor bench, 20 seeds a corner) its rising threshold had a sigma of 14.6 mV at tt and 11.8 mV at slow_cold, at most 2.923 V, and its falling threshold was at least 2.805 V; one fast_hot sample of 20 stopped at its rising edge. With it, however, the DC operating points of the bandwidth and noise benches failed at tt and fast_hot and that of the stability bench at fast_hot, so this revision keeps the old monitor and its unmet spread stands in signoff/pending. The redesign is kept on the branch bias-monitor.
