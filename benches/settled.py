@@ -20,14 +20,19 @@ RESET_STATE = {**{name: 0 for name in CONTROLS}, "t6": 1, "cal": 1, "fb": 1}
 SETTLE = "tran 100n 10u 9.8u 100n uic"
 
 # A mismatch sample starts from the nominal state of its corner, every node
-# held at its nominal level for the initial solution and then released. The
-# ramp from zero is run on the nominal models alone: about one mismatch sample
-# in ten stopped in it with "timestep too small" (Design failures, "Ramps from
-# zero that stop"), while the nominal ramp at a corner either passes or fails
-# every time. The nominal state is kept under build/settled, named by a hash
-# of all that it depends on, so the samples of a corner share it.
+# held at its nominal level for the initial solution and then released; a ramp
+# from zero stopped with "timestep too small" on about one sample in ten
+# (Design failures, "Ramps from zero that stop"). The nominal state is a DC
+# solution at full supply from the fixture's starting guesses, followed by the
+# same 10 us transient. It is kept under build/settled, named by a hash of all
+# that it depends on, so the samples of a corner share it. Where Newton's
+# method and its stepping fail, ngspice's transient fallback may give the
+# starting point, since the 10 us transient follows; the state must still
+# show the bias running and BIAS_OK high.
 SETTLE_SAMPLE = "tran 100n 10u 9.8u 100n"
 NOMINAL_CACHE = "build/settled"
+FIXTURE = "benches/fixture.spice"
+NOMINAL_FAILURE_WORDS = ("error", "aborted", "no convergence", "timestep too small")
 MISMATCH_SECTION = re.compile(r"^(\.lib\s+\S+\s+\S+?)_mismatch[ \t]*$", re.IGNORECASE | re.MULTILINE)
 SEED_OPTION = re.compile(r"\bseed\s*=\s*\S+", re.IGNORECASE)
 
@@ -40,7 +45,6 @@ DRAW_PROBES = [
 ]
 DRAW_MATCH = 1e-9
 END_MARK = "end of point"
-VCM_SOURCE = "VCMS VCMS 0 1.5"
 
 # Every npn13G2 of the schematics sets selft=0, and extraction drops instance
 # parameters, so the kit's default is set to the same. With self-heating on,
@@ -81,7 +85,7 @@ def circuit_lines(header, netlist, root, bench_lines):
         f".include {header}",
         f".include {netlist}",
         f".include {root}/spice/pga_analog.spice",
-        VCM_SOURCE,
+        "VCMS VCMS 0 1.5",
         "RCM VCMS VCM 10",
         "CL VOUT 0 5p",
         "XDUT VIN VCM VOUT VDDA VDDD 0 T0 T1 T2 T3 T4 T5 T6 TAP0 TAP1 TAP2 TAP3 TAP4",
@@ -91,24 +95,34 @@ def circuit_lines(header, netlist, root, bench_lines):
     return lines + list(bench_lines)
 
 
-def settle_text(header, netlist, root, bench_lines, raw):
-    """Transient from zero in the reset state, supplies ramped in 1 us, writing its last point."""
-    lines = ["* settling transient"]
+def starting_guesses(root):
+    """The fixture's nodesets and gmin, the one list of starting guesses for a DC solution of the amplifier."""
+    path = Path(root) / FIXTURE
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as failure:
+        raise RuntimeError(f"no fixture to take starting guesses from: {failure}") from failure
+    guesses = [line for line in lines if line.startswith((".nodeset", ".option gmin"))]
+    if not guesses:
+        raise RuntimeError(f"no starting guesses in {path}")
+    return guesses
+
+
+def nominal_text(header, netlist, root, bench_lines, raw):
+    """The reset state at full supply: a DC solution from the fixture's guesses, then a 10 us transient."""
+    lines = ["* nominal state of the corner"]
     lines += [".param " + " ".join(f"{name}={value}" for name, value in RESET_STATE.items())]
-    # VCM comes from a stage on the same supply, so it rises with VDDA
-    lines += [line if line != VCM_SOURCE else "VCMS VCMS 0 pwl(0 0 1u 1.5)"
-              for line in circuit_lines(header, netlist, root, bench_lines)]
+    lines += circuit_lines(header, netlist, root, bench_lines)
+    lines += ["VDDA VDDA 0 {vdd}", "VDDD VDDD 0 {vddd}"]
+    lines += starting_guesses(root)
     lines += [
-        "VDDA VDDA 0 pwl(0 0 1u {vdd})",
-        "VDDD VDDD 0 pwl(0 0 1u {vddd})",
         ".option method=gear",
         ".control",
         *SELF_HEATING_OFF,
         "reset",
-        SETTLE,
+        SETTLE_SAMPLE,
         "set filetype=ascii",
         f"write {raw}",
-        *draw_commands(),
         ".endc",
         ".end",
         "",
@@ -178,11 +192,11 @@ def last_point(text):
             if name.startswith("v(") and name.endswith(")") and "#" not in name}
 
 
-def failure_in(output):
+def failure_in(output, words=FAILURE_WORDS):
     """The first line of ngspice output that reports a failure, or None."""
     for line in output.splitlines():
         lowered = line.strip().lower()
-        if any(word in lowered for word in FAILURE_WORDS):
+        if any(word in lowered for word in words):
             return line.strip()
     return None
 
@@ -240,12 +254,12 @@ def settle_from_text(header, netlist, root, bench_lines, start, raw):
     return "\n".join(lines)
 
 
-def transient_end(deck, text, workdir):
+def transient_end(deck, text, workdir, words=FAILURE_WORDS):
     """Last point of the transient deck `text`, and the deck's output."""
     raw = workdir / "settle.raw"
     deck.write_text(text)
     output = run_batch(deck, workdir)
-    failure = failure_in(output)
+    failure = failure_in(output, words)
     if failure is not None:
         raise RuntimeError(f"settling transient: {failure}")
     if not raw.exists():
@@ -255,7 +269,7 @@ def transient_end(deck, text, workdir):
     return voltages, output
 
 
-def nominal_state(header, netlist, deck_text, workdir, depends=()):
+def nominal_state(header, netlist, deck_text, workdir, depends=(), check=None):
     """Node voltages at the end of the transient `deck_text(header)` on the nominal models of the corner.
 
     The result is kept under build/settled, named by a hash of the nominal
@@ -264,7 +278,8 @@ def nominal_state(header, netlist, deck_text, workdir, depends=()):
     """
     header_text = nominal_header(Path(header).read_text())
     key = hashlib.sha256()
-    parts = [header_text, Path(netlist).read_text(), deck_text("HEADER")]
+    # the deck names this sample's netlist file, whose text is hashed instead
+    parts = [header_text, Path(netlist).read_text(), deck_text("HEADER").replace(str(netlist), "NETLIST")]
     parts += [Path(path).read_text() for path in depends]
     for part in parts:
         key.update(part.encode() + b"\0")
@@ -278,7 +293,10 @@ def nominal_state(header, netlist, deck_text, workdir, depends=()):
             place.mkdir(exist_ok=True)
             (place / ".spiceinit").write_text(spiceinit())
             (place / "header.spice").write_text(header_text)
-            voltages, _ = transient_end(place / "settle.sp", deck_text(place / "header.spice"), place)
+            voltages, _ = transient_end(place / "settle.sp", deck_text(place / "header.spice"), place,
+                                        NOMINAL_FAILURE_WORDS)
+            if check is not None:
+                check(voltages)
             partial = stored.with_suffix(".part")
             partial.write_text("".join(f"{node} {value!r}\n" for node, value in sorted(voltages.items())))
             partial.replace(stored)
@@ -288,11 +306,18 @@ def nominal_state(header, netlist, deck_text, workdir, depends=()):
         raise RuntimeError(f"unreadable nominal state {stored}: {failure}") from failure
 
 
+def running(voltages):
+    """Fails unless the bias runs (NB above 0.4 V) and BIAS_OK is high at the logic's side."""
+    if voltages.get("xdut.nb", 0.0) < 0.4 or voltages.get("bias_ok", 0.0) < 0.6:
+        raise RuntimeError(f"nominal state without a running bias: NB {voltages.get('xdut.nb')}, "
+                           f"BIAS_OK {voltages.get('bias_ok')}")
+
+
 def settle(header, netlist, root, bench_lines, workdir):
     """Node voltages of the sample in its reset state, settled from its corner's nominal state."""
     start = nominal_state(header, netlist,
-                          lambda nominal: settle_text(nominal, netlist, root, bench_lines, "settle.raw"),
-                          workdir, [Path(root) / "spice/pga_analog.spice"])
+                          lambda nominal: nominal_text(nominal, netlist, root, bench_lines, "settle.raw"),
+                          workdir, [Path(root) / "spice/pga_analog.spice", Path(root) / FIXTURE], running)
     text = settle_from_text(header, netlist, root, bench_lines, start, "settle.raw")
     voltages, output = transient_end(workdir / "settle.sp", text, workdir)
     return voltages, draws(output)

@@ -134,7 +134,8 @@ the other blocks are schematics.
      - No npn13G2 outside the input pair and the bias core, which sits under
        hv cascodes.
      - stress.vce_max_v is the largest of the pair's two sides and the bias
-       core's two branches. STRESS_STATE
+       core's two branches. Run and passing: at most 1.24 V (slow_cold,
+       3.6 V; the sign-off run of .ci/run on revision 19121f1).
    * - S1
      - high
      - VIN at VDDA at 24 dB: INP's emitter follows to about 2.1 V, the input
@@ -167,9 +168,9 @@ the other blocks are schematics.
      - The start-up bench takes its reference from the end of a separate
        run on a 1 us ramp, 49 us after the supply is up, gives 1000 us when
        the core never reaches it or BIAS_OK stays low, and loads the bias
-       with the real op amp, trim DAC and comparator. Run and passing: 2.99,
-       5.92 and 1.48 us at tt, slow_cold and fast_hot (signoff sim startup,
-       three corners).
+       with the real op amp, trim DAC and comparator. Run and passing: 2.73,
+       4.11 and 2.15 us at tt, slow_cold and fast_hot (the sign-off run of
+       .ci/run on revision 19121f1).
    * - R14
      - high
      - The whole .ci/run took about 540 CPU minutes; each trim replay
@@ -207,7 +208,8 @@ the other blocks are schematics.
        the pair at fast_hot, 3.6 V.
      - PMOS diode clamps between INP and INN in the calibration switches.
      - stress.vbe_reverse_v held to 1.6 V by the project's row
-       reverse_vbe. REVERSE_STATE
+       reverse_vbe. Run and passing: at most 1.32 V (fast_hot, 3.6 V; the
+       sign-off run of .ci/run on revision 19121f1).
    * - R18
      - medium
      - The output range at low gains was unstated, and the README called
@@ -253,6 +255,8 @@ the other blocks are schematics.
        stop while VDDD passes about 0.5 to 0.65 V or a latch flips (Design
        failures, "Ramps from zero that stop").
      - Still open for the start-up benches: the start-up bench passes at
-       the three corners, while power-up stops at slow_cold seed 2 and
-       stress at fast_hot, 3.6 V (signoff sim, this revision); the rows
-       left without a value are in signoff/pending.
+       the three corners (2.73, 4.11 and 2.15 us) and stress at all six
+       corner and supply pairs, while power-up stops at tt seed 2 (the
+       sign-off run of .ci/run on revision 19121f1); the four rows left
+       without a value are in signoff/pending. The trim and gain samples
+       start from the nominal state of their corner.

@@ -177,3 +177,30 @@ def test_settle_from_holds_no_source_node():
     assert ".ic v(vout)=1.5" in text and ".ic v(xdut.nb)=0.7" in text
     assert ".ic v(vdda)" not in text and ".ic v(t6)" not in text
     assert " uic" not in text
+
+
+def test_starting_guesses_come_from_the_fixture():
+    guesses = settled.starting_guesses(ROOT)
+    assert guesses and all(line.startswith((".nodeset", ".option gmin")) for line in guesses)
+    assert any("xdut.xbias" in line for line in guesses)
+
+
+def test_starting_guesses_without_a_fixture_fail(tmp_path):
+    with pytest.raises(RuntimeError, match="fixture"):
+        settled.starting_guesses(tmp_path)
+
+
+def test_nominal_text_starts_from_a_dc_solution_at_full_supply():
+    text = settled.nominal_text("h.spice", "n.spice", ROOT, ["VSIG SIG VCMS dc 0"], "s.raw")
+    assert "VDDA VDDA 0 {vdd}" in text and "pwl" not in text and " uic" not in text
+    assert ".nodeset v(xdut.xbias.a)" in text
+
+
+def test_running_state_is_checked():
+    settled.running({"xdut.nb": 0.7, "bias_ok": 1.2})
+    with pytest.raises(RuntimeError, match="running bias"):
+        settled.running({"xdut.nb": 0.01, "bias_ok": 1.2})
+    with pytest.raises(RuntimeError, match="running bias"):
+        settled.running({"xdut.nb": 0.7, "bias_ok": 0.0})
+    with pytest.raises(RuntimeError, match="running bias"):
+        settled.running({})

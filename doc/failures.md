@@ -86,12 +86,12 @@ The kit's deck passed the first layout, but the project's own LU.b measure gave 
 
 Transients that ramp the supplies from zero stopped now and then with "timestep too small", the solver naming the bias core's XQ1 or a pair device of the op amp. The 10 us settling transient of the trim and gain benches was run on 60 mismatch samples (20 seeds at each of tt, ss at -40 C and 3.0 V, ff at 100 C and 3.6 V, outside signoff, from headers that name the kit's sections directly), with the redesigned bias cell of the next entry.
 
-- The settling deck held VCM at 1.5 V from time zero, so it drove the unpowered amplifier through its input junctions, and 17 of 120 runs stopped at 45 ns, at 0.15 V of supply. VCM comes from a stage on the same supply, so the settling ramp and the start-up bench now bring VCM up with VDDA.
+- The settling deck held VCM at 1.5 V from time zero, so it drove the unpowered amplifier through its input junctions, and 17 of 120 runs stopped at 45 ns, at 0.15 V of supply. VCM comes from a stage on the same supply, so the start-up bench now brings VCM up with VDDA.
 - In the redesigned cell the hold signal DL and the signal OFF are pulled up by 200 um PMOS devices. On a 1 us ramp their channels took their charge partly from DL and OFF, which fell to -0.35 V, so the hold that should keep the core off at low supply was never on. A 0.15 pF capacitor from each to VDDA carried them up with the supply.
 - The start-up bench's 1 ms ramp, started with uic, stopped at its first step at fast_hot. Both ramps now start from the operating point at zero supply.
 - With these fixes 4 to 9 of 60 mismatch samples still stopped, mostly at 0.4 to 0.65 us (VDDA 1.5 to 2.0 V). Tighter and looser solver settings (abstol 1e-10 and 1e-9, gmin, itl4, the trapezoidal rule, a 10 ns step limit, no device bypass), the kit model's quasi-saturation, avalanche and substrate parameters set to zero in a copy, the npn mismatch turned off, and hold devices on XQ1's and XQ2's collectors each changed which seeds stopped, not how many (abstol 1e-9 stopped 52). Moving XQ1's line after XQ2H's moved the blame to XQ2A with the same count: ngspice names the first npn13G2 in its list whose current test fails, so XQ1 is not the cause. A DC solution from nodesets of the settled state failed as well. Ramping VCM and VIN's source with VDDA and starting from the operating point at zero supply in the stress and power-up decks made them worse on the current bias cell (stress stopped at four of six corner and supply pairs at 3.4 to 4.2 us), so those decks keep their ramps as they were. The cause is not found.
 
-Benches whose subject is not start-up therefore start a mismatch sample from the settled state of its corner on the nominal models: that ramp is run once a corner (its result is kept under build/settled, named by a hash of the netlist, the nominal header and the deck), and the sample's own 10 us transient starts with every node held at the nominal state for its initial solution. In the same 60 samples all 60 settled. The start-up, power-up and stress benches keep their ramps from zero; they run without mismatch or at two fixed seeds, so their result repeats, but a new seed or a changed netlist can stop one, as power-up at tt seed 2 stops.
+Benches whose subject is not start-up therefore start a mismatch sample from the settled state of its corner on the nominal models, and that state comes from no ramp: it is a DC solution at full supply from the fixture's starting guesses, followed by a 10 us transient, run once a corner (its result is kept under build/settled, named by a hash of the netlist, the nominal header, the deck and the fixture). The sample's own 10 us transient then starts with every node held at the nominal state for its initial solution. In the 60 samples above all 60 settled this way. A first version took the nominal state from the 1 us ramp with VCM rising; in CI that ramp stopped at tt, so all 20 tt samples of the trim and gain benches failed, and outside CI it stopped at 2 of 11 corners and crossings with VCM rising, 1 of 11 with VCM fixed and 8 of 11 on a 3 us ramp. The DC start passed at all 11 (ss at 3.6 V and -40 C through ngspice's transient fallback, which the 10 us transient then settles; the state must show NB above 0.4 V and BIAS_OK high). The start-up, power-up and stress benches keep their ramps from zero; they run without mismatch or at two fixed seeds, so their result repeats, but a new seed or a changed netlist can stop one, as power-up at tt seed 2 stops.
 
 ## Supply monitor redesign not landed
 
