@@ -18,7 +18,6 @@ BENCHES = [
     ("stability", ["pm_deg", "ugf_mhz", "a0_db", "rzgm_p", "rzgm_n"]),
     ("bandwidth", ["bw24_khz"]),
     ("startup", ["start_us"]),
-    ("monitor", ["rise_v", "fall_v"]),
     ("swing", ["out_low_0db_v", "out_high_0db_v", "out_low_24db_v", "out_high_24db_v"]),
     ("trim_search", ["untrimmed_uv", "range_mv", "offset_uv", "cmp_share_uv"]),
     ("gain", ["error_db"]),
@@ -29,7 +28,8 @@ FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 INTRO = """# Crossing corners
 
 This file is written by doc/crossings.py from the runs of `make crossings`
-(`signoff sim benches/crossings.toml`, schematic, no mismatch); edit the
+(`signoff sim benches/crossings.toml`, no mismatch, the op amp extracted
+from its drawn core and the other blocks from their schematics); edit the
 generator, not this file. Each block's shortest bench runs once at the
 crossings that the specification's ranges allow, beside the three locked
 corners of the sign-off run. Where a bench prints a figure more than once

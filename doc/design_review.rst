@@ -33,10 +33,10 @@ the other blocks are schematics.
        end of the search and at a gain change (rtl/calctl.sv).
      - powerup.offset_uv beside the 24 dB figure of trim_search for the same
        seeds, and the plot doc/r1_transition.png of V(INN) and VOUT across
-       the first decision. Run and passing: in the signoff run the two agree
-       to 0.01 uV for seeds 1 and 2 at every corner (tt 83.7 and 25.2 uV,
-       slow_cold 77.6 and 61.0, fast_hot 21.7 and 101.8), and both end on
-       the same codes.
+       the first decision. Run and passing: in the CI run of revision 43c8d1d
+       the two agree to 0.01 uV and end on the same codes for seed 1 at tt
+       (103.6 uV) and seeds 1 and 2 at slow_cold (71.0 and 31.6) and
+       fast_hot (102.3 and 153.5); tt seed 2's power-up run stops (R22).
    * - R2
      - high
      - A mirror-fed NMOS output with its own "Miller" capacitor is a
@@ -46,8 +46,9 @@ the other blocks are schematics.
        the first-stage output in phase to the NMOS gate. Each output device
        has its own Miller capacitor and tracking nulling device.
      - stability.pm_deg at every corner, with Rz·gm of both nulling devices
-       printed beside it. Run and passing: 68.0, 66.5 and 66.9 degrees at
-       tt, slow_cold and fast_hot. The AC of both output gates against the
+       printed beside it. Run and passing on the extracted core: 74.3, 76.8
+       and 70.9 degrees at tt, slow_cold and fast_hot (CI run of revision
+       43c8d1d). The AC of both output gates against the
        first-stage output is not built yet (pending).
    * - R3
      - high
@@ -56,8 +57,8 @@ the other blocks are schematics.
      - A 0.3 uA bleed sink on each collector keeps both cascodes on.
      - stress.vce_max_v at 3.0 and 3.6 V at every corner, with VIN held at
        each rail at 0 and 24 dB and G stepped while driven. Run and passing:
-       at most 1.33 V (slow_cold, 3.6 V). The largest reverse VBE printed
-       beside it is 2.14 V (fast_hot, 3.6 V), which no row judges.
+       at most 1.24 V (slow_cold, 3.6 V; CI run of revision 43c8d1d). The
+       reverse VBE printed beside it is held by the row of R17.
    * - R4
      - medium
      - A fixed half-LSB shift leaves the residual in (-1, 0] LSB, so a
@@ -66,7 +67,8 @@ the other blocks are schematics.
      - tests/test_trim_search.py places the crossing 0.9 LSB above code 40
        and expects code 41; a second case without the cell expects 40. Run
        and passing in the pytest run of CI. trim_search.offset_uv at
-       fast_hot is at most 187.5 uV over 20 seeds in the signoff run.
+       fast_hot is at most 218.3 uV over 20 seeds (CI run of revision
+       43c8d1d).
    * - R5
      - medium
      - Base current through the 6 dB tap's 20 kOhm left about 110 uV that
@@ -81,9 +83,8 @@ the other blocks are schematics.
      - The trim half-range shrinks to 10.49 mV at -40 C, under the 10 mV row
        once DAC-to-tail mismatch is added.
      - Half-range at least 11.5 mV at -40 C.
-     - trim_search.range_mv at slow_cold over 20 seeds in the signoff run,
-       14.86 mV at least, and one nominal run, 15.5 mV (signoff sim
-       trim_search). Run and passing.
+     - trim_search.range_mv at slow_cold over 20 seeds, 14.61 mV at least
+       (CI run of revision 43c8d1d). Run and passing.
    * - R7
      - medium
      - With a 1 ms VDDA ramp and RST_N high, BIAS_OK rose near 1.8 V and the
@@ -111,22 +112,24 @@ the other blocks are schematics.
      - low
      - Minimum-size input-side transmission gates add 8 to 10 nV/rtHz each.
      - The two switches in series with the inputs are at most 1.5 kOhm.
-     - noise.en_nv at tt. Run and failing against the 20 nV stretch row:
-       20.2 nV/rtHz. Per-device contributions are not printed yet (pending).
+     - noise.en_nv at tt. Run and passing against the 20 nV stretch row:
+       17.6 nV/rtHz on the extracted core (CI run of revision 43c8d1d).
+       Per-device contributions are not printed yet (pending).
    * - R11
      - low
      - The pair's gm follows R, so GBW spans about 5.8 to 8.5 MHz.
      - Text corrected; output pole placed for the fastest corner.
      - bandwidth.bw24_khz and stability.pm_deg at every corner. Run and
-       passing: 467 kHz at slow_cold to 699 kHz at fast_hot.
+       passing: 467.9 kHz at slow_cold to 691.2 kHz at fast_hot (CI run of
+       revision 43c8d1d).
    * - R12
      - medium
      - One npn13G2 instance a side gives 3.7 mV offset sigma.
      - Four unit instances a side in common centroid, never m=.
-     - spice/opamp.spice has XQP1 to XQP4 and XQN1 to XQN4. Over 20 seeds
-       the untrimmed offset has a sigma of 1.9 mV at tt, and inside_uv is at
-       least 10.5 mV at every corner (signoff run). The common-centroid
-       layout is not built yet.
+     - spice/opamp.spice has four unit instances a side, and layout/opamp.py
+       draws them as an ABBA/BAAB pair. Over 20 seeds the untrimmed offset
+       has a sigma of 1.55 mV at tt, and inside_uv is at least 12.6 mV at
+       every corner (CI run of revision 43c8d1d, extracted core).
    * - R13
      - medium
      - An npn13G2 with its collector on a supply and its base near a MOS
@@ -135,7 +138,7 @@ the other blocks are schematics.
        hv cascodes.
      - stress.vce_max_v is the largest of the pair's two sides and the bias
        core's two branches. Run and passing: at most 1.24 V (slow_cold,
-       3.6 V; the sign-off run of .ci/run on revision 19121f1).
+       3.6 V; the CI run of revision 43c8d1d).
    * - S1
      - high
      - VIN at VDDA at 24 dB: INP's emitter follows to about 2.1 V, the input
@@ -144,8 +147,8 @@ the other blocks are schematics.
        cascodes keep conducting.
      - The stress bench reads VOUT against VCM with VIN at each rail at 0
        and 24 dB, held to 0.2 V on the right side by the project's row
-       overdrive_polarity. Run and passing: at least 0.57 V (slow_cold,
-       3.0 V).
+       overdrive_polarity. Run and passing: at least 0.59 V (slow_cold,
+       3.0 V; CI run of revision 43c8d1d).
    * - S2
      - high
      - The offset, phase-margin, bandwidth and model-agreement rows are
@@ -169,8 +172,8 @@ the other blocks are schematics.
        run on a 1 us ramp, 49 us after the supply is up, gives 1000 us when
        the core never reaches it or BIAS_OK stays low, and loads the bias
        with the real op amp, trim DAC and comparator. Run and passing: 2.73,
-       4.11 and 2.15 us at tt, slow_cold and fast_hot (the sign-off run of
-       .ci/run on revision 19121f1).
+       4.11 and 2.15 us at tt, slow_cold and fast_hot (the CI run of revision
+       43c8d1d).
    * - R14
      - high
      - The whole .ci/run took about 540 CPU minutes; each trim replay
@@ -209,7 +212,7 @@ the other blocks are schematics.
      - PMOS diode clamps between INP and INN in the calibration switches.
      - stress.vbe_reverse_v held to 1.6 V by the project's row
        reverse_vbe. Run and passing: at most 1.32 V (fast_hot, 3.6 V; the
-       sign-off run of .ci/run on revision 19121f1).
+       CI run of revision 43c8d1d).
    * - R18
      - medium
      - The output range at low gains was unstated, and the README called
@@ -226,9 +229,10 @@ the other blocks are schematics.
        the crossings.
      - Both nulling devices biased from replicas that follow their output
        devices' overdrive.
-     - stability prints both ratios at every corner. Run on the extracted
-       core at tt: 5.34 (PMOS) and 7.46 (NMOS); on the schematic over the
-       three corners and eight crossings 5.15 to 5.53 and 6.89 to 8.21.
+     - stability prints both ratios at every corner. Run and passing on the
+       extracted core: 5.15 to 5.44 (PMOS) and 7.27 to 7.56 (NMOS) at the
+       three corners (CI run of revision 43c8d1d), 5.18 to 5.53 and 6.89 to
+       8.21 at the eight crossings (make crossings, Crossing corners).
    * - R20
      - low
      - The trim replay did not include the comparator's offset.
@@ -246,17 +250,21 @@ the other blocks are schematics.
        sim trim_search, no mismatch).
    * - R22
      - high
-     - Transients from zero stopped with "timestep too small" in the bias
-       core's XQ1.
-     - Two causes removed (inputs driven above an unpowered supply, uic on
-       the 1 ms start-up ramp);
-       mismatch samples of benches not about start-up start from the
-       nominal state of their corner. One cause is not found: runs still
-       stop while VDDD passes about 0.5 to 0.65 V or a latch flips (Design
-       failures, "Ramps from zero that stop").
-     - Still open for the start-up benches: the start-up bench passes at
-       the three corners (2.73, 4.11 and 2.15 us) and stress at all six
-       corner and supply pairs, while power-up stops at tt seed 2 (the
-       sign-off run of .ci/run on revision 19121f1); the four rows left
-       without a value are in signoff/pending. The trim and gain samples
-       start from the nominal state of their corner.
+     - Transients from zero stopped with "timestep too small", the solver
+       naming the bias core's XQ1.
+     - Two causes removed (VCM driven above an unpowered supply, uic on the
+       1 ms start-up ramp). Mismatch samples of the trim and gain benches
+       start from the nominal state of their corner, a DC solution at full
+       supply. The rest is not found: the blame moves with the order of
+       the npn13G2 lines, and no solver setting, model parameter or hold
+       device changed how many runs stop (Design failures, "Ramps from zero
+       that stop"). Starting the power-up deck from the settled state
+       failed at its operating point, where the logic's outputs are all low.
+     - Still open for power-up: the start-up bench passes at the three
+       corners (2.73, 4.11 and 2.15 us) and stress at all six corner and
+       supply pairs, while power-up stops at tt seed 2 (CI run of revision
+       43c8d1d); its four rows stand in signoff/pending. In the crossing
+       record (make crossings) the trim replay runs at all eight crossings,
+       while the start-up bench's 1 us ramp stops at ss and ff at 3.6 V and
+       -40 C (printed as 1000 us) and the stress run stops at ff, 3.6 V,
+       -40 C and at fs, 3.0 V.

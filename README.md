@@ -1,6 +1,6 @@
 # gridtrim-pga
 
-gridtrim-pga is a closed-loop programmable-gain amplifier on IHP SG13G2. It sits between a monitor-photodiode transimpedance stage and a diagnostics ADC, amplifies VIN about the common mode VCM by 0, 6, 12, 18 or 24 dB, and trims its own input offset at power-up to within 0.4 mV. An npn13G2 op amp with a rail-to-rail class-AB output drives 5 pF. An rppd ladder from VOUT to VCM feeds one tap back to the inverting input. A 7-bit current DAC between the first-stage loads, a clocked comparator and a successive-approximation search in 1.2 V SystemVerilog set the trim. Each output device of the op amp has its own Miller capacitor in series with a triode hv MOS whose overdrive copies that device's, so the nulling resistance follows 1/gm of the device it compensates over the corners.
+gridtrim-pga is a closed-loop programmable-gain amplifier on IHP SG13G2. It sits between a monitor-photodiode transimpedance stage and a diagnostics ADC, amplifies VIN about the common mode VCM by 0, 6, 12, 18 or 24 dB, and trims its own input offset at power-up to within 0.4 mV. An npn13G2 op amp with a class-AB output drives 5 pF; its linear output range at each gain is in the table below. An rppd ladder from VOUT to VCM feeds one tap back to the inverting input. A 7-bit current DAC between the first-stage loads, a clocked comparator and a successive-approximation search in 1.2 V SystemVerilog set the trim. Each output device of the op amp has its own Miller capacitor in series with a triode hv MOS whose overdrive copies that device's, so the nulling resistance follows 1/gm of the device it compensates over the corners.
 
 ```
                  VDDA 3.0-3.6 V                         VDDD 1.2 V
@@ -20,32 +20,48 @@ gridtrim-pga is a closed-loop programmable-gain amplifier on IHP SG13G2. It sits
 
 ## Results
 
-The table gives the worst figure of each row over the runs named beside it, with the sample counts of the locked rows. Every figure is from the schematic (every analog block as transistors, with junction areas and estimated wire loads), none from an extracted layout, because the core is not drawn yet.
+The table gives the worst figure of each row over the runs named beside it, with the sample counts of the locked rows. "CI run" is the whole `signoff run signoff/gridtrim.toml` that `make test` made inside .ci/run on a clean clone of revision 43c8d1d; it ended SIGNOFF OPEN. In every run the op amp is the netlist extracted from its drawn core (build/gds/opamp.gds, drawn by layout/opamp.py), and the other blocks are schematics with estimated wire loads.
 
 | Row | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| Input offset after calibration, trim replay, worst gain (uV) | at most 400 | 195.2 | 148.8 | 187.5 | signoff run, 20 seeds |
-| Input offset after power-up, 24 dB (uV) | at most 400 | 83.7 | 77.6 | 101.8 | signoff run, seeds 1 and 2 |
-| Trim half-range, smaller side (mV) | at least 10 | 17.96 | 14.86 | 21.14 | signoff run, 20 seeds |
-| Untrimmed offset inside the trim range, margin (uV) | at least 0 | 12641 | 10472 | 14836 | signoff run, 20 seeds |
-| Untrimmed offset sigma (uV), stretch | printed | 1943 | 1478 | 2467 | signoff run, 20 seeds |
-| Phase margin at 0 dB into 5 pF (deg) | at least 55 | 68.0 | 66.5 | 66.9 | signoff run |
-| Bandwidth at 24 dB (kHz) | at least 300 | 563.9 | 467.1 | 699.4 | signoff run |
-| Gain error at 1 kHz, worst setting (dB) | at most 0.1 | 0.046 | 0.044 | 0.049 | signoff run, 20 seeds |
-| Power-up to READY (us) | at most 200 | 144.5 | 144.5 | 144.5 | signoff run, seeds 1 and 2 |
-| npn13G2 VCE, largest, at 3.0 / 3.6 V (V) | at most 1.5 | 1.27 / 1.27 | 1.27 / 1.33 | 1.27 / 1.27 | signoff run |
-| Analog supply current at 3.3 V (uA) | at most 220 | 69.8 | | | signoff run, seeds 1 and 2 |
-| 24 dB step amplitude error, typical run (%) | at most 1.16 | 0.41 | | | signoff run (make typ) |
-| 24 dB step amplitude error, every corner (%) | at most 1.16 | 0.41 | 0.44 | 0.47 | signoff run, seeds 1 and 2 |
-| Bias start-up after the supply passes 90% (us) | at most 20 | | 4.07 | | signoff run, worst of 1 us and 1 ms ramps |
-| Input noise at 10 kHz, 24 dB (nV/rtHz), stretch | at most 20 | 20.2 (unmet) | 18.1 | 21.9 | signoff run at tt, signoff sim noise at the others |
-| VOUT on the driven side with VIN at a rail, at 3.0 / 3.6 V (V) | at least 0.2 | 0.68 / 1.21 | 0.57 / 1.10 | 0.80 / 1.33 | signoff run |
-| VIN leakage with VDDD off, at 3.0 / 3.6 V (uA) | at most 1 | 5.0e-6 / 5.0e-6 | 5.0e-6 / 5.0e-6 | 5.1e-6 / 5.1e-6 | signoff run |
+| Input offset after calibration, trim replay, worst gain (uV) | at most 400 | 177.6 | 138.6 | 218.3 | CI run, 20 seeds |
+| Input offset after power-up, 24 dB (uV) | at most 400 | 103.6 (seed 2 stopped) | 71.0 | 153.5 | CI run, seeds 1 and 2 |
+| Trim half-range, smaller side (mV) | at least 10 | 17.66 | 14.61 | 20.80 | CI run, 20 seeds |
+| Untrimmed offset inside the trim range, margin (uV) | at least 0 | 14667 | 12613 | 16703 | CI run, 20 seeds |
+| Untrimmed offset sigma (uV), stretch | printed | 1548 | 1188 | 1948 | CI run, 20 seeds |
+| Phase margin at 0 dB into 5 pF (deg) | at least 55 | 74.3 | 76.8 | 70.9 | CI run |
+| Bandwidth at 24 dB (kHz) | at least 300 | 559.9 | 467.9 | 691.2 | CI run |
+| Gain error at 1 kHz, worst setting (dB) | at most 0.1 | 0.040 | 0.037 | 0.044 | CI run, 20 seeds |
+| Power-up to READY (us) | at most 200 | 144.5 (seed 2 stopped) | 144.5 | 144.5 | CI run, seeds 1 and 2 |
+| npn13G2 VCE, largest, at 3.0 / 3.6 V (V) | at most 1.5 | 1.13 / 1.21 | 1.17 / 1.24 | 1.09 / 1.18 | CI run |
+| Reverse VBE of the input pair, at 3.0 / 3.6 V (V) | at most 1.6 | 0.96 / 1.26 | 0.89 / 1.21 | 1.02 / 1.32 | CI run |
+| Analog supply current at 3.3 V (uA) | at most 220 | 80.9 (seed 2 stopped) | | | CI run, seeds 1 and 2 |
+| 24 dB step amplitude error, typical run (%) | at most 1.16 | 0.41 | | | CI run (make typ) |
+| 24 dB step amplitude error, every corner (%) | at most 1.16 | 0.47 (seed 2 stopped) | 0.44 | 0.52 | CI run, seeds 1 and 2 |
+| Bias start-up after the supply passes 90% (us) | at most 20 | 2.73 | 4.11 | 2.15 | CI run, worst of 1 us and 1 ms ramps |
+| Input noise at 10 kHz, 24 dB (nV/rtHz), stretch | at most 20 | 17.6 | | | CI run |
+| VOUT on the driven side with VIN at a rail, at 3.0 / 3.6 V (V) | at least 0.2 | 0.71 / 1.24 | 0.59 / 1.12 | 0.84 / 1.37 | CI run |
+| VIN leakage with VDDD off, at 3.0 / 3.6 V (uA) | at most 1 | 5.0e-6 / 5.0e-6 | 5.0e-6 / 5.0e-6 | 5.4e-6 / 5.4e-6 | CI run |
+| BIAS_OK rising threshold, mean plus 6 sigma below 3.0 V | | not met | | | signoff/pending (design review R15) |
 | Model bandwidth against transistors, drift, logic bench, reset test, OpenROAD flow | | not built | | | signoff/pending |
 
-"signoff run" is the whole `signoff run signoff/gridtrim.toml` that `make test` makes, on this revision (it ends SIGNOFF OPEN, and .ci/run took 22.6 and 26.4 minutes in two runs on clean clones). "signoff sim" figures are single runs of one bench, without mismatch, on this revision. The VIN leakage is mostly the simulator's 1 TOhm shunt on every node (Design failures, "Timestep too small in the bias core").
+The power-up transient of tt seed 2 stops with "timestep too small" while the supplies ramp, so the four power-up rows have no value at tt and stand in signoff/pending (design review R22; Design failures, "Ramps from zero that stop"); the figures at tt above are seed 1's. The VIN leakage is mostly the simulator's 1 TOhm shunt on every node. The op amp's own sign-off, `signoff run signoff/opamp.toml` (DRC, LVS, extraction and the loop bench at three corners), ended SIGNOFF PASS in the same CI run: a core of 132.3 by 114.9 um.
 
-Rows that are not met, and every part not built yet, stand in signoff/pending with their best figure and reason. Under doc/, Power-up on a 1 ms supply ramp records `make slow-ramp` (outside CI), Design review keeps the review's cases with the runs that cover them, and Design failures lists the failures met on the way with their causes and fixes.
+Linear output range at VDDA = 3.0 V, where the incremental gain leaves 1% of its value at VCM (CI run, swing bench):
+
+| Gain | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| 0 dB | 0.67 to 2.06 V | 0.77 to 1.97 V | 0.57 to 2.17 V |
+| 6 dB | 0.07 to 2.63 V | 0.08 to 2.44 V | 0.07 to 2.83 V |
+| 12 dB | 0.09 to 2.92 V | 0.08 to 2.92 V | 0.09 to 2.91 V |
+| 18 dB | 0.10 to 2.89 V | 0.09 to 2.90 V | 0.12 to 2.88 V |
+| 24 dB | 0.12 to 2.87 V | 0.11 to 2.88 V | 0.15 to 2.85 V |
+
+At 0 dB the NMOS-only input switch stops INP about one body-biased VGS below VDDA, and the pair needs INP above VBE plus the tail's saturation, which sets the narrower range.
+
+.ci/run of revision 43c8d1d took 1032 s of wall time on this machine's 8 cores, shared with other runs at the time, and 88.6 CPU minutes, against 120 for a 2-core machine.
+
+Rows that are not met, and every part not built yet, stand in signoff/pending with their best figure and reason. Under doc/, Crossing corners records `make crossings` (outside CI), Power-up on a 1 ms supply ramp records `make slow-ramp` (outside CI), Design review keeps the review's cases with the runs that cover them, and Design failures lists the failures met on the way with their causes and fixes. layout/README.md describes the drawn op amp.
 
 ## Pins
 
@@ -66,14 +82,14 @@ While RST_N or BIAS_OK is low the amplifier is a unity follower of VCM with the 
 
 ## Tools and commands
 
-The project needs ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, Icarus Verilog (for d_cosim), Python 3 with pytest, and `signoff`, the sign-off command installed on this machine. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which is the state of this revision.
+The project needs ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, Icarus Verilog (for d_cosim), KLayout's Python module (the drawn core), Magic and Netgen (the sign-off's extraction and LVS), Python 3 with pytest, and `signoff`, the sign-off command installed on this machine. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which is the state of this revision.
 
 ```
 make typ     # the whole amplifier on transistors at 27 C: power-up, calibration, a 24 dB step
 make test    # the pytest tests and the whole signoff run, then signoff/pending (what .ci/run calls)
 ```
 
-Other targets: `make corners` and `make mc SEEDS=20` run every bench at each corner, without and with mismatch; `make slow-ramp` runs the power-up on a 1 ms VDDA ramp at slow_cold and fast_hot; `make datasheet` redraws the plots in doc/ from runs at tt.
+Other targets: `make corners` and `make mc SEEDS=20` run every bench at each corner, without and with mismatch; `make core` draws the op amp, checks its rule margins, runs its own sign-off and then the stability, bandwidth and trim benches on its extracted netlist; `make crossings` runs each block's shortest bench at the eight crossing corners and writes doc/crossings.md; `make slow-ramp` runs the power-up on a 1 ms VDDA ramp at slow_cold and fast_hot; `make datasheet` redraws the plots in doc/ from runs at tt.
 
 ## Layout of the repository
 
@@ -81,7 +97,8 @@ Other targets: `make corners` and `make mc SEEDS=20` run every bench at each cor
 |---|---|
 | spice/ | one leaf a file (bias, opamp, ladder, calsw, trimdac, comparator, lsup, lsdown, logicdrv), and the levels above them, pga_analog and gridtrim |
 | rtl/ | calctl.sv, the calibration and gain logic |
-| benches/ | ngspice decks, the trim-search replay (trim_search.py) and the configurations of the runs kept outside CI |
-| signoff/ | the configuration, the copy of the locked limits and the pending list |
+| benches/ | ngspice decks, the command benches (the trim replay, gain, stability; settled.py settles a mismatch sample from the nominal state of its corner) and the configurations of the runs kept outside CI |
+| layout/ | the op amp's drawing on the kit's PCells (opamp.py), the project's own rule margins (rule_margins.py) and the picture's generator |
+| signoff/ | the configurations (gridtrim.toml for the whole amplifier, opamp.toml for the drawn core), the copies of the locked limits and the pending list |
 | tests/ | pytest tests, with their inputs in tests/cases/ |
-| doc/ | design review, failure notes, the 1 ms ramp record and the plots with their generator |
+| doc/ | design review, failure notes, the crossing and 1 ms ramp records with their generators, and the plots |

@@ -89,10 +89,30 @@ Transients that ramp the supplies from zero stopped now and then with "timestep 
 - The settling deck held VCM at 1.5 V from time zero, so it drove the unpowered amplifier through its input junctions, and 17 of 120 runs stopped at 45 ns, at 0.15 V of supply. VCM comes from a stage on the same supply, so the start-up bench now brings VCM up with VDDA.
 - In the redesigned cell the hold signal DL and the signal OFF are pulled up by 200 um PMOS devices. On a 1 us ramp their channels took their charge partly from DL and OFF, which fell to -0.35 V, so the hold that should keep the core off at low supply was never on. A 0.15 pF capacitor from each to VDDA carried them up with the supply.
 - The start-up bench's 1 ms ramp, started with uic, stopped at its first step at fast_hot. Both ramps now start from the operating point at zero supply.
-- With these fixes 4 to 9 of 60 mismatch samples still stopped, mostly at 0.4 to 0.65 us (VDDA 1.5 to 2.0 V). Tighter and looser solver settings (abstol 1e-10 and 1e-9, gmin, itl4, the trapezoidal rule, a 10 ns step limit, no device bypass), the kit model's quasi-saturation, avalanche and substrate parameters set to zero in a copy, the npn mismatch turned off, and hold devices on XQ1's and XQ2's collectors each changed which seeds stopped, not how many (abstol 1e-9 stopped 52). Moving XQ1's line after XQ2H's moved the blame to XQ2A with the same count: ngspice names the first npn13G2 in its list whose current test fails, so XQ1 is not the cause. A DC solution from nodesets of the settled state failed as well. Ramping VCM and VIN's source with VDDA and starting from the operating point at zero supply in the stress and power-up decks made them worse on the current bias cell (stress stopped at four of six corner and supply pairs at 3.4 to 4.2 us), so those decks keep their ramps as they were. The cause is not found.
+- With these fixes 4 to 9 of 60 mismatch samples still stopped, mostly at 0.4 to 0.65 us (VDDA 1.5 to 2.0 V). Tighter and looser solver settings (abstol 1e-10 and 1e-9, gmin, itl4, the trapezoidal rule, a 10 ns step limit, no device bypass), the kit model's quasi-saturation, avalanche and substrate parameters set to zero in a copy, the npn mismatch turned off, and hold devices on XQ1's and XQ2's collectors each changed which seeds stopped, not how many (abstol 1e-9 stopped 52). Moving XQ1's line after XQ2H's moved the blame to XQ2A with the same count: ngspice names the first npn13G2 in its list whose current test fails, so XQ1 is not the cause. A DC solution from nodesets of the settled state failed as well. Ramping VCM and VIN's source with VDDA and starting from the operating point at zero supply in the stress and power-up decks made them worse on the current bias cell (stress stopped at four of six corner and supply pairs at 3.4 to 4.2 us), so those decks keep their ramps as they were. The cause is not found. Starting the power-up deck from the settled state instead of its ramp failed in two ways: with nodesets of every node at the nominal state, its operating point failed at slow_cold for both seeds, because at time zero the logic's outputs are all low (CAL, FB and T6 open, the amplifier open-loop) and so unlike the reset state of the guesses; with initial conditions and uic, the first step stopped at 1 ns at tt. The power-up deck keeps its ramp, and its one stopped run stands in signoff/pending.
 
 Benches whose subject is not start-up therefore start a mismatch sample from the settled state of its corner on the nominal models, and that state comes from no ramp: it is a DC solution at full supply from the fixture's starting guesses, followed by a 10 us transient, run once a corner (its result is kept under build/settled, named by a hash of the netlist, the nominal header, the deck and the fixture). The sample's own 10 us transient then starts with every node held at the nominal state for its initial solution. In the 60 samples above all 60 settled this way. A first version took the nominal state from the 1 us ramp with VCM rising; in CI that ramp stopped at tt, so all 20 tt samples of the trim and gain benches failed, and outside CI it stopped at 2 of 11 corners and crossings with VCM rising, 1 of 11 with VCM fixed and 8 of 11 on a 3 us ramp. The DC start passed at all 11 (ss at 3.6 V and -40 C through ngspice's transient fallback, which the 10 us transient then settles; the state must show NB above 0.4 V and BIAS_OK high). The start-up, power-up and stress benches keep their ramps from zero; they run without mismatch or at two fixed seeds, so their result repeats, but a new seed or a changed netlist can stop one, as power-up at tt seed 2 stops.
 
 ## Supply monitor redesign not landed
 
-BIAS_OK's rising threshold had a sigma of 60 to 81 mV, mostly from the single-unit npn behind the monitor's reference. A new monitor compares eight npn units against 64 across a divider of VDDA, with a latch and hysteresis from the divider. On a slow supply sweep (a monitor bench, 20 seeds a corner) its rising threshold had a sigma of 14.6 mV at tt and 11.8 mV at slow_cold, at most 2.923 V, and its falling threshold was at least 2.805 V; one fast_hot sample of 20 stopped at its rising edge. With it, however, the DC operating points of the bandwidth and noise benches failed at tt and fast_hot and that of the stability bench at fast_hot, so this revision keeps the old monitor and its unmet spread stands in signoff/pending. The redesign is kept on the branch bias-monitor.
+BIAS_OK's rising threshold had a sigma of 60 to 81 mV, mostly from the single-unit npn behind the monitor's reference. A new monitor compares eight npn units against 64 across a divider of VDDA, with a latch and hysteresis from the divider. On a slow supply sweep (its monitor bench, signoff sim with 20 seeds at each corner, on the branch bias-monitor) its rising threshold had a sigma of 14.6 mV at tt and 11.8 mV at slow_cold, at most 2.923 V, and its falling threshold was at least 2.805 V; one fast_hot sample of 20 stopped at its rising edge. With it, however, the DC operating points of the bandwidth and noise benches failed at tt and fast_hot and that of the stability bench at fast_hot; without its 72 npn13G2 units (replaced by resistors) the bandwidth bench's operating point converged again, and source stepping of the cell alone stopped between 0.14 and 0.26 V of supply. It also puts npn13G2 devices outside the bias core and the input pair, which the plan rules out. This revision keeps the old monitor, and its unmet spread stands in signoff/pending. The redesign is kept on the branch bias-monitor.
+
+## Op amp: 2 mV of offset at mid-code
+
+With no mismatch the op amp sat 1.9 to 2.1 mV off at trim code 64 at every corner. The class-AB control current into the PMOS output gate (XMSP) and the one out of the NMOS gate (XMSN) came from separate mirrors and differed by about 0.29 uA, and the difference flowed into the first stage. The sink now mirrors XMSR, a copy of XMSP whose drain XMSC holds at the rest level of TRIML, so the two match at every corner, and the trim DAC's fixed centre unit feeds TRIML so that mid-code is balanced in normal operation. Without mismatch the untrimmed offset is now -21, -33 and +11 uV at tt, slow_cold and fast_hot (signoff sim trim_search, no mismatch, on the revision of the rework).
+
+## Op amp: NMOS nulling resistance that did not follow its output device
+
+The NMOS side's Rz times gm spread from 4.6 to 15.6 over the crossings. The floating NMOS XMA was 0.5 um long, and its DIBL over a drain voltage that follows VDDA (1.4 to 2.4 V) moved its VGS, and with it the nulling device's resistance, by a factor of three. XMA is now 2 um long, each nulling device shares gate and source with its floating device and has its length, and the output NMOS is 1 um long. Rz times gm then holds 5.15 to 5.53 (PMOS) and 6.89 to 8.21 (NMOS) over the three corners and eight crossings (signoff sim stability on the schematic).
+
+## Op amp: a bias loop that could rest at zero current
+
+With XMSC's gate on the replica node VBP, a loop through XMRK had a second operating point at zero current. Its gate now sits on PC from the bias cell.
+
+## Input clamp: NMOS diodes stopped the operating point
+
+The first clamp between INP and INN, against the reverse VBE of R17, used NMOS diodes; the operating point then failed at slow_cold and the stress bench stopped at start-up. PMOS diodes in their place carry nothing in closed loop and converge.
+
+## Op amp: VCE peak at bias start-up
+
+While the bias started, the pair's common-emitter node lagged and the collectors reached 1.41 V of VCE. A capacitor on the common-emitter node (an NMOS gate, since the MIM capacitor's series resistor upset an operating point) holds the peak down; the largest VCE over the stress run is now 1.24 V (CI run of revision 43c8d1d).
