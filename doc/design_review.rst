@@ -192,11 +192,12 @@ the other blocks are schematics.
      - A new monitor: a comparator of eight npn units against 64 across a
        divider of VDDA, latched with hysteresis from the divider, and
        thresholds set from the amplifier's headroom.
-     - Run and failing, not in this revision: the redesign met a rising
-       sigma of 11.8 to 14.6 mV on 59 of 60 samples but broke the AC
-       benches' operating points (Design failures, "Supply monitor redesign
-       not landed"); the monitor bench comes with the monitor. Listed in
-       signoff/pending.
+     - Run and failing, not in this revision: a first redesign met a
+       rising sigma of 11.8 to 14.6 mV on 59 of 60 samples but broke the AC
+       benches' operating points; a second, with the core's pair as eight
+       against 64 units, left 35.8 mV at tt (Design failures, "Supply
+       monitor redesign not landed"). The monitor bench comes with the
+       monitor. Listed in signoff/pending.
    * - R16
      - medium
      - A one-cycle drop of BIAS_OK after READY left a gain tap closed

@@ -95,7 +95,7 @@ Benches whose subject is not start-up therefore start a mismatch sample from the
 
 ## Supply monitor redesign not landed
 
-BIAS_OK's rising threshold had a sigma of 60 to 81 mV, mostly from the single-unit npn behind the monitor's reference. A new monitor compares eight npn units against 64 across a divider of VDDA, with a latch and hysteresis from the divider. On a slow supply sweep (its monitor bench, signoff sim with 20 seeds at each corner, on the branch bias-monitor) its rising threshold had a sigma of 14.6 mV at tt and 11.8 mV at slow_cold, at most 2.923 V, and its falling threshold was at least 2.805 V; one fast_hot sample of 20 stopped at its rising edge. With it, however, the DC operating points of the bandwidth and noise benches failed at tt and fast_hot and that of the stability bench at fast_hot; without its 72 npn13G2 units (replaced by resistors) the bandwidth bench's operating point converged again, and source stepping of the cell alone stopped between 0.14 and 0.26 V of supply. It also puts npn13G2 devices outside the bias core and the input pair, which the plan rules out. This revision keeps the old monitor, and its unmet spread stands in signoff/pending. The redesign is kept on the branch bias-monitor.
+BIAS_OK's rising threshold had a sigma of 60 to 81 mV, mostly from the single-unit npn behind the monitor's reference. A new monitor compares eight npn units against 64 across a divider of VDDA, with a latch and hysteresis from the divider. On a slow supply sweep (its monitor bench, signoff sim with 20 seeds at each corner, on the branch bias-monitor) its rising threshold had a sigma of 14.6 mV at tt and 11.8 mV at slow_cold, at most 2.923 V, and its falling threshold was at least 2.805 V; one fast_hot sample of 20 stopped at its rising edge. With it, however, the DC operating points of the bandwidth and noise benches failed at tt and fast_hot and that of the stability bench at fast_hot; without its 72 npn13G2 units (replaced by resistors) the bandwidth bench's operating point converged again, and source stepping of the cell alone stopped between 0.14 and 0.26 V of supply. It also puts npn13G2 devices outside the bias core and the input pair, which the plan rules out. A second attempt kept the old monitor and split the core's delta-VBE pair into eight units against 64 (the same ratio, so the same current): on the supply sweep with 20 seeds at tt (signoff sim monitor, on the branch wip-r15) the rising threshold's sigma fell from the review's 69 mV to 35.8 mV, with a mean of 2.66 V and the falling threshold about 95 mV lower. That is still short of 6 sigma below 3.0 V with a falling threshold above the amplifier's headroom; the rest of the spread is left to the PMOS mirror, the reference branch and the comparator pair, which that attempt did not change. This revision keeps the old monitor, and its unmet spread stands in signoff/pending. The first redesign is kept on the branch bias-monitor.
 
 ## Op amp: 2 mV of offset at mid-code
 
