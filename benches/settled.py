@@ -108,13 +108,13 @@ def starting_guesses(root):
     return guesses
 
 
-def nominal_text(header, netlist, root, bench_lines, raw):
-    """The reset state at full supply: a DC solution from the fixture's guesses, then a 10 us transient."""
-    lines = ["* nominal state of the corner"]
+def full_supply_text(title, header, netlist, root, bench_lines, start_lines, raw, probes=()):
+    """The reset state at full supply from `start_lines` (nodesets or initial conditions), then 10 us."""
+    lines = [f"* {title}"]
     lines += [".param " + " ".join(f"{name}={value}" for name, value in RESET_STATE.items())]
     lines += circuit_lines(header, netlist, root, bench_lines)
     lines += ["VDDA VDDA 0 {vdd}", "VDDD VDDD 0 {vddd}"]
-    lines += starting_guesses(root)
+    lines += start_lines(lines)
     lines += [
         ".option method=gear",
         ".control",
@@ -123,11 +123,18 @@ def nominal_text(header, netlist, root, bench_lines, raw):
         SETTLE_SAMPLE,
         "set filetype=ascii",
         f"write {raw}",
+        *draw_commands(probes),
         ".endc",
         ".end",
         "",
     ]
     return "\n".join(lines)
+
+
+def nominal_text(header, netlist, root, bench_lines, raw):
+    """The reset state at full supply: a DC solution from the fixture's guesses, then a 10 us transient."""
+    return full_supply_text("nominal state of the corner", header, netlist, root, bench_lines,
+                            lambda lines: starting_guesses(root), raw)
 
 
 def draw_commands(probes=DRAW_PROBES):
@@ -232,26 +239,12 @@ def source_nodes(lines):
 
 def settle_from_text(header, netlist, root, bench_lines, start, raw):
     """Transient of the sample at full supply, started from the node voltages `start`."""
-    lines = ["* settling transient from the nominal state of the corner"]
-    lines += [".param " + " ".join(f"{name}={value}" for name, value in RESET_STATE.items())]
-    lines += circuit_lines(header, netlist, root, bench_lines)
-    lines += ["VDDA VDDA 0 {vdd}", "VDDD VDDD 0 {vddd}"]
-    held = source_nodes(lines)
-    lines += [f".ic v({node})={value:.9g}" for node, value in sorted(start.items()) if node not in held]
-    lines += [
-        ".option method=gear",
-        ".control",
-        *SELF_HEATING_OFF,
-        "reset",
-        SETTLE_SAMPLE,
-        "set filetype=ascii",
-        f"write {raw}",
-        *draw_commands(),
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
+    def initial_conditions(lines):
+        held = source_nodes(lines)
+        return [f".ic v({node})={value:.9g}" for node, value in sorted(start.items()) if node not in held]
+
+    return full_supply_text("settling transient from the nominal state of the corner", header, netlist, root,
+                            bench_lines, initial_conditions, raw, DRAW_PROBES)
 
 
 def transient_end(deck, text, workdir, words=FAILURE_WORDS):
