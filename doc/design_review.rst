@@ -33,7 +33,7 @@ the other blocks are schematics.
        end of the search and at a gain change (rtl/calctl.sv).
      - powerup.offset_uv beside the 24 dB figure of trim_search for the same
        seeds, and the plot doc/r1_transition.png of V(INN) and VOUT across
-       the first decision. Run and passing: in the CI run of revision 43c8d1d
+       the first decision. Run and passing: in the CI run of revision 95f869a
        the two agree to 0.01 uV and end on the same codes for seed 1 at tt
        (103.6 uV) and seeds 1 and 2 at slow_cold (71.0 and 31.6) and
        fast_hot (102.3 and 153.5); tt seed 2's power-up run stops (R22).
@@ -48,7 +48,7 @@ the other blocks are schematics.
      - stability.pm_deg at every corner, with Rz·gm of both nulling devices
        printed beside it. Run and passing on the extracted core: 74.3, 76.8
        and 70.9 degrees at tt, slow_cold and fast_hot (CI run of revision
-       43c8d1d). The AC of both output gates against the
+       95f869a). The AC of both output gates against the
        first-stage output is not built yet (pending).
    * - R3
      - high
@@ -57,7 +57,7 @@ the other blocks are schematics.
      - A 0.3 uA bleed sink on each collector keeps both cascodes on.
      - stress.vce_max_v at 3.0 and 3.6 V at every corner, with VIN held at
        each rail at 0 and 24 dB and G stepped while driven. Run and passing:
-       at most 1.24 V (slow_cold, 3.6 V; CI run of revision 43c8d1d). The
+       at most 1.24 V (slow_cold, 3.6 V; CI run of revision 95f869a). The
        reverse VBE printed beside it is held by the row of R17.
    * - R4
      - medium
@@ -68,7 +68,7 @@ the other blocks are schematics.
        and expects code 41; a second case without the cell expects 40. Run
        and passing in the pytest run of CI. trim_search.offset_uv at
        fast_hot is at most 218.3 uV over 20 seeds (CI run of revision
-       43c8d1d).
+       95f869a).
    * - R5
      - medium
      - Base current through the 6 dB tap's 20 kOhm left about 110 uV that
@@ -76,15 +76,16 @@ the other blocks are schematics.
      - 40 kOhm string, at most 10 kOhm at the worst tap, and the offset
        budgeted at the worst gain.
      - trim_search prints offset_0db_uv to offset_24db_uv and offset_uv
-       takes the largest magnitude. Run and passing: at slow_cold the 6 dB
-       figure is the worst, 42.5 uV (signoff sim trim_search, nominal).
+       takes the largest magnitude. Run and passing: in the CI run of
+       revision 95f869a the 6 dB figure is the worst in 42 of 60 samples
+       and the 0 dB one in the other 18; offset_uv is at most 218.3 uV.
    * - R6
      - medium
      - The trim half-range shrinks to 10.49 mV at -40 C, under the 10 mV row
        once DAC-to-tail mismatch is added.
      - Half-range at least 11.5 mV at -40 C.
      - trim_search.range_mv at slow_cold over 20 seeds, 14.61 mV at least
-       (CI run of revision 43c8d1d). Run and passing.
+       (CI run of revision 95f869a). Run and passing.
    * - R7
      - medium
      - With a 1 ms VDDA ramp and RST_N high, BIAS_OK rose near 1.8 V and the
@@ -99,7 +100,8 @@ the other blocks are schematics.
      - A weak long-channel keeper in each lsup toward its reset level.
      - The stress bench holds VIN 1 V above VCM with VDDD off and prints
        vin_leak_ua, held to 1 uA by the project's row
-       unpowered_logic_isolation. Run and passing: at most 5.1 pA, most of it
+       unpowered_logic_isolation. Run and passing: at most 5.4 pA (CI run of
+       revision 95f869a), most of it
        the simulator's 1 TOhm node shunt.
    * - R9
      - medium
@@ -113,7 +115,7 @@ the other blocks are schematics.
      - Minimum-size input-side transmission gates add 8 to 10 nV/rtHz each.
      - The two switches in series with the inputs are at most 1.5 kOhm.
      - noise.en_nv at tt. Run and passing against the 20 nV stretch row:
-       17.6 nV/rtHz on the extracted core (CI run of revision 43c8d1d).
+       17.6 nV/rtHz on the extracted core (CI run of revision 95f869a).
        Per-device contributions are not printed yet (pending).
    * - R11
      - low
@@ -121,7 +123,7 @@ the other blocks are schematics.
      - Text corrected; output pole placed for the fastest corner.
      - bandwidth.bw24_khz and stability.pm_deg at every corner. Run and
        passing: 467.9 kHz at slow_cold to 691.2 kHz at fast_hot (CI run of
-       revision 43c8d1d).
+       revision 95f869a).
    * - R12
      - medium
      - One npn13G2 instance a side gives 3.7 mV offset sigma.
@@ -129,7 +131,7 @@ the other blocks are schematics.
      - spice/opamp.spice has four unit instances a side, and layout/opamp.py
        draws them as an ABBA/BAAB pair. Over 20 seeds the untrimmed offset
        has a sigma of 1.55 mV at tt, and inside_uv is at least 12.6 mV at
-       every corner (CI run of revision 43c8d1d, extracted core).
+       every corner (CI run of revision 95f869a, extracted core).
    * - R13
      - medium
      - An npn13G2 with its collector on a supply and its base near a MOS
@@ -138,7 +140,7 @@ the other blocks are schematics.
        hv cascodes.
      - stress.vce_max_v is the largest of the pair's two sides and the bias
        core's two branches. Run and passing: at most 1.24 V (slow_cold,
-       3.6 V; the CI run of revision 43c8d1d).
+       3.6 V; the CI run of revision 95f869a).
    * - S1
      - high
      - VIN at VDDA at 24 dB: INP's emitter follows to about 2.1 V, the input
@@ -148,7 +150,7 @@ the other blocks are schematics.
      - The stress bench reads VOUT against VCM with VIN at each rail at 0
        and 24 dB, held to 0.2 V on the right side by the project's row
        overdrive_polarity. Run and passing: at least 0.59 V (slow_cold,
-       3.0 V; CI run of revision 43c8d1d).
+       3.0 V; CI run of revision 95f869a).
    * - S2
      - high
      - The offset, phase-margin, bandwidth and model-agreement rows are
@@ -173,17 +175,19 @@ the other blocks are schematics.
        the core never reaches it or BIAS_OK stays low, and loads the bias
        with the real op amp, trim DAC and comparator. Run and passing: 2.73,
        4.11 and 2.15 us at tt, slow_cold and fast_hot (the CI run of revision
-       43c8d1d).
+       95f869a).
    * - R14
      - high
      - The whole .ci/run took about 540 CPU minutes; each trim replay
        sample ran 15 transients from zero.
      - Each sample settled once, further points solved as DC solutions
        seeded from that state; print steps no finer than the figures need.
-     - .ci/run prints its wall time and CPU minutes. Run: the previous
-       revision's CI run took 89.6 CPU minutes in 730 s; trim replay 20 s
-       and gain 11 s a sample at tt with the same codes and gain errors as
-       the old benches for seeds 1 and 2.
+     - .ci/run prints its wall time and CPU minutes. Run and passing: the
+       CI run of revision 95f869a took 82.1 CPU minutes in 698 s. On the
+       schematic op amp, before the drawn core, the trim replay took 20 s
+       and the gain bench 11 s a sample at tt, with the same codes and gain
+       errors as the old benches for seeds 1 and 2 (Design failures, "Sign-off
+       run too long for a small machine").
    * - R15
      - high
      - BIAS_OK's rising threshold had a sigma of 60 to 81 mV, from the
@@ -213,7 +217,7 @@ the other blocks are schematics.
      - PMOS diode clamps between INP and INN in the calibration switches.
      - stress.vbe_reverse_v held to 1.6 V by the project's row
        reverse_vbe. Run and passing: at most 1.32 V (fast_hot, 3.6 V; the
-       CI run of revision 43c8d1d).
+       CI run of revision 95f869a).
    * - R18
      - medium
      - The output range at low gains was unstated, and the README called
@@ -222,8 +226,9 @@ the other blocks are schematics.
        README gives it.
      - The swing bench finds where the incremental gain leaves a 1% band
        at each gain, held by the project's rows output_low_* and
-       output_high_* at 3.0 V; run and passing on the previous revision (0
-       dB: 0.77 to 1.97 V at slow_cold, signoff sim swing, three corners).
+       output_high_* at 3.0 V. Run and passing: 0 dB spans 0.77 to 1.97 V at
+       slow_cold, its narrowest (CI run of revision 95f869a); README gives
+       every gain and corner.
    * - R19
      - medium
      - The NMOS nulling device's Rz times gm spread from 4.6 to 15.6 over
@@ -232,23 +237,23 @@ the other blocks are schematics.
        devices' overdrive.
      - stability prints both ratios at every corner. Run and passing on the
        extracted core: 5.15 to 5.44 (PMOS) and 7.27 to 7.56 (NMOS) at the
-       three corners (CI run of revision 43c8d1d), 5.18 to 5.53 and 6.89 to
+       three corners (CI run of revision 95f869a), 5.18 to 5.53 and 6.89 to
        8.21 at the eight crossings (make crossings, Crossing corners).
    * - R20
      - low
      - The trim replay did not include the comparator's offset.
      - Each sample's comparator trip is measured on the same netlist and
        referred to the input through the open window's gain.
-     - trim_search prints cmp_trip_mv and cmp_share_uv. Run: -2.9 to 3.1
-       uV at tt, seeds 1 and 2 (signoff sim trim_search).
+     - trim_search prints cmp_trip_mv and cmp_share_uv. Run: -12.6 to
+       14.0 uV over the 60 samples (CI run of revision 95f869a).
    * - R21
      - low
      - 1.9 to 2.1 mV of systematic offset at mid-code.
      - The trim DAC's centre unit and the class-AB control's currents
        balanced.
-     - trim_search prints untrimmed_uv; without mismatch -21, -33 and +11
-       uV at tt, slow_cold and fast_hot on the previous revision (signoff
-       sim trim_search, no mismatch).
+     - trim_search prints untrimmed_uv. Run and passing: without mismatch
+       -33 to +26 uV over the eight crossings (make crossings, Crossing
+       corners).
    * - R22
      - high
      - Transients from zero stopped with "timestep too small", the solver
@@ -264,7 +269,7 @@ the other blocks are schematics.
      - Still open for power-up: the start-up bench passes at the three
        corners (2.73, 4.11 and 2.15 us) and stress at all six corner and
        supply pairs, while power-up stops at tt seed 2 (CI run of revision
-       43c8d1d); its four rows stand in signoff/pending. In the crossing
+       95f869a); its four rows stand in signoff/pending. In the crossing
        record (make crossings) the trim replay runs at all eight crossings,
        while the start-up bench's 1 us ramp stops at ss and ff at 3.6 V and
        -40 C (printed as 1000 us) and the stress run stops at ff, 3.6 V,

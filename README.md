@@ -20,7 +20,7 @@ gridtrim-pga is a closed-loop programmable-gain amplifier on IHP SG13G2. It sits
 
 ## Results
 
-The table gives the worst figure of each row over the runs named beside it, with the sample counts of the locked rows. "CI run" is the whole `signoff run signoff/gridtrim.toml` that `make test` made inside .ci/run on a clean clone of revision 43c8d1d; it ended SIGNOFF OPEN. In every run the op amp is the netlist extracted from its drawn core (build/gds/opamp.gds, drawn by layout/opamp.py), and the other blocks are schematics with estimated wire loads.
+The table gives the worst figure of each row over the runs named beside it, with the sample counts of the locked rows. "CI run" is the whole `signoff run signoff/gridtrim.toml` that `make test` made inside .ci/run on a clean clone of revision 95f869a (and of 43c8d1d, 0aa5999 and 41b90c8 before it, with the same figures); it ended SIGNOFF OPEN. In every run the op amp is the netlist extracted from its drawn core (build/gds/opamp.gds, drawn by layout/opamp.py), and the other blocks are schematics with estimated wire loads.
 
 | Row | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
@@ -59,7 +59,7 @@ Linear output range at VDDA = 3.0 V, where the incremental gain leaves 1% of its
 
 At 0 dB the NMOS-only input switch stops INP about one body-biased VGS below VDDA, and the pair needs INP above VBE plus the tail's saturation, which sets the narrower range.
 
-.ci/run of revision 43c8d1d took 1032 s of wall time on this machine's 8 cores, shared with other runs at the time, and 88.6 CPU minutes, and that of revision 0aa5999 (the same benches, documents changed) 742 s and 85.5 CPU minutes, against 120 for a 2-core machine.
+.ci/run of revision 95f869a took 698 s of wall time on this machine's 8 cores and 82.1 CPU minutes, against 120 for a 2-core machine; earlier runs of this state took 83.8 to 88.6 CPU minutes.
 
 Rows that are not met, and every part not built yet, stand in signoff/pending with their best figure and reason. Under doc/, Crossing corners records `make crossings` (outside CI), Power-up on a 1 ms supply ramp records `make slow-ramp` (outside CI), Design review keeps the review's cases with the runs that cover them, and Design failures lists the failures met on the way with their causes and fixes. layout/README.md describes the drawn op amp.
 

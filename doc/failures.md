@@ -68,7 +68,7 @@ The first version seeded each replay point with the previous point's voltages. A
 
 ## Self-heating back on in the extracted op amp
 
-Every npn13G2 of the schematics sets selft=0, because the kit model's thermal node goes to NaN at -40 C and 100 C. Magic's extraction drops instance parameters, so the extracted pair ran with self-heating on and the DC solution failed at both ends of the temperature range. Every deck and command bench now sets the kit's default with `alterparam npn13g2 selft=0` and a reset before its first analysis.
+Every npn13G2 of the schematics sets selft=0, because the kit model's thermal node goes to NaN at -40 C and 100 C. Magic's extraction drops instance parameters, so the extracted pair ran with self-heating on and the DC solution failed at both ends of the temperature range. Every deck and command bench now sets the kit's default with `alterparam npn13g2 selft=0` and a reset before its first analysis. The start-up bench was missed at first; in CI its runs then gave no start-up time at any corner, and it now sets the same.
 
 ## Device probes on the extracted op amp
 
@@ -84,7 +84,7 @@ The kit's deck passed the first layout, but the project's own LU.b measure gave 
 
 ## Ramps from zero that stop
 
-Transients that ramp the supplies from zero stopped now and then with "timestep too small", the solver naming the bias core's XQ1 or a pair device of the op amp. The 10 us settling transient of the trim and gain benches was run on 60 mismatch samples (20 seeds at each of tt, ss at -40 C and 3.0 V, ff at 100 C and 3.6 V, outside signoff, from headers that name the kit's sections directly), with the first redesigned bias cell of the entry "Supply monitor redesign not landed".
+Transients that ramp the supplies from zero stopped now and then with "timestep too small", the solver naming the bias core's XQ1 or a pair device of the op amp. The 10 us settling transient of the trim and gain benches was run on 60 mismatch samples (20 seeds at each of tt, ss at -40 C and 3.0 V, ff at 100 C and 3.6 V, outside signoff, from headers that name the kit's sections directly), with the extracted op amp and the first redesigned bias cell of the entry "Supply monitor redesign not landed".
 
 - The settling deck held VCM at 1.5 V from time zero, so it drove the unpowered amplifier through its input junctions, and 17 of 120 runs stopped at 45 ns, at 0.15 V of supply. VCM comes from a stage on the same supply, so the start-up bench now brings VCM up with VDDA.
 - In the redesigned cell the hold signal DL and the signal OFF are pulled up by 200 um PMOS devices. On a 1 us ramp their channels took their charge partly from DL and OFF, which fell to -0.35 V, so the hold that should keep the core off at low supply was never on. A 0.15 pF capacitor from each to VDDA carried them up with the supply.
@@ -95,11 +95,11 @@ Benches whose subject is not start-up therefore start a mismatch sample from the
 
 ## Supply monitor redesign not landed
 
-BIAS_OK's rising threshold had a sigma of 60 to 81 mV, mostly from the single-unit npn behind the monitor's reference. A new monitor compares eight npn units against 64 across a divider of VDDA, with a latch and hysteresis from the divider. On a slow supply sweep (its monitor bench, signoff sim with 20 seeds at each corner, run on a working copy of that design) its rising threshold had a sigma of 14.6 mV at tt and 11.8 mV at slow_cold, at most 2.923 V, and its falling threshold was at least 2.805 V; one fast_hot sample of 20 stopped at its rising edge. With it, however, the DC operating points of the bandwidth and noise benches failed at tt and fast_hot and that of the stability bench at fast_hot; without its 72 npn13G2 units (replaced by resistors) the bandwidth bench's operating point converged again, and source stepping of the cell alone stopped between 0.14 and 0.26 V of supply. It also puts npn13G2 devices outside the bias core and the input pair, which the plan rules out. A second attempt kept the old monitor and split the core's delta-VBE pair into eight units against 64 (the same ratio, so the same current): on the supply sweep with 20 seeds at tt (signoff sim monitor on a working copy) the rising threshold's sigma fell from the review's 69 mV to 35.8 mV, with a mean of 2.66 V and the falling threshold about 95 mV lower. That is still short of 6 sigma below 3.0 V with a falling threshold above the amplifier's headroom; the rest of the spread is left to the PMOS mirror, the reference branch and the comparator pair, which that attempt did not change. This revision keeps the old monitor, and its unmet spread stands in signoff/pending. Neither design is in the repository; this note keeps what each gave.
+BIAS_OK's rising threshold had a sigma of 60 to 81 mV, mostly from the single-unit npn behind the monitor's reference. A new monitor compares eight npn units against 64 across a divider of VDDA, with a latch and hysteresis from the divider. On a slow supply sweep of the bias cell's schematic (its monitor bench, signoff sim with 20 seeds at each corner, run on a working copy of that design) its rising threshold had a sigma of 14.6 mV at tt and 11.8 mV at slow_cold, at most 2.923 V, and its falling threshold was at least 2.805 V; one fast_hot sample of 20 stopped at its rising edge. With it, however, the DC operating points of the bandwidth and noise benches failed at tt and fast_hot and that of the stability bench at fast_hot; without its 72 npn13G2 units (replaced by resistors) the bandwidth bench's operating point converged again, and source stepping of the cell alone stopped between 0.14 and 0.26 V of supply. It also puts npn13G2 devices outside the bias core and the input pair, which the plan rules out. A second attempt kept the old monitor and split the core's delta-VBE pair into eight units against 64 (the same ratio, so the same current): on the supply sweep with 20 seeds at tt (signoff sim monitor on a working copy) the rising threshold's sigma fell from the review's 69 mV to 35.8 mV, with a mean of 2.66 V and the falling threshold about 95 mV lower. That is still short of 6 sigma below 3.0 V with a falling threshold above the amplifier's headroom; the rest of the spread is left to the PMOS mirror, the reference branch and the comparator pair, which that attempt did not change. This revision keeps the old monitor, and its unmet spread stands in signoff/pending. Neither design is in the repository; this note keeps what each gave.
 
 ## Op amp: 2 mV of offset at mid-code
 
-With no mismatch the op amp sat 1.9 to 2.1 mV off at trim code 64 at every corner. The class-AB control current into the PMOS output gate (XMSP) and the one out of the NMOS gate (XMSN) came from separate mirrors and differed by about 0.29 uA, and the difference flowed into the first stage. The sink now mirrors XMSR, a copy of XMSP whose drain XMSC holds at the rest level of TRIML, so the two match at every corner, and the trim DAC's fixed centre unit feeds TRIML so that mid-code is balanced in normal operation. Without mismatch the untrimmed offset is now -21, -33 and +11 uV at tt, slow_cold and fast_hot (signoff sim trim_search, no mismatch, on the revision of the rework).
+With no mismatch the op amp sat 1.9 to 2.1 mV off at trim code 64 at every corner. The class-AB control current into the PMOS output gate (XMSP) and the one out of the NMOS gate (XMSN) came from separate mirrors and differed by about 0.29 uA, and the difference flowed into the first stage. The sink now mirrors XMSR, a copy of XMSP whose drain XMSC holds at the rest level of TRIML, so the two match at every corner, and the trim DAC's fixed centre unit feeds TRIML so that mid-code is balanced in normal operation. Without mismatch the untrimmed offset is now -21, -33 and +11 uV at tt, slow_cold and fast_hot (signoff sim trim_search, no mismatch, on the schematic op amp of the rework).
 
 ## Op amp: NMOS nulling resistance that did not follow its output device
 
@@ -115,4 +115,12 @@ The first clamp between INP and INN, against the reverse VBE of R17, used NMOS d
 
 ## Op amp: VCE peak at bias start-up
 
-While the bias started, the pair's common-emitter node lagged and the collectors reached 1.41 V of VCE. A capacitor on the common-emitter node (an NMOS gate, since the MIM capacitor's series resistor upset an operating point) holds the peak down; the largest VCE over the stress run is now 1.24 V (CI run of revision 43c8d1d).
+While the bias started, the pair's common-emitter node lagged and the collectors reached 1.41 V of VCE. A capacitor on the common-emitter node (an NMOS gate, since the MIM capacitor's series resistor upset an operating point) holds the peak down; the largest VCE over the stress run is now 1.24 V (CI run of revision 95f869a, extracted op amp).
+
+## Nominal state computed once a sample instead of once a corner
+
+The first version of the shared nominal state named its stored file by a hash of the deck text, which held the path of each sample's own netlist file, so every sample of a corner computed the nominal state again (120 files in one CI run). The hash now takes the netlist's text in place of its path, and one CI run keeps one state a corner and bench.
+
+## Datasheet curves on a removed interface
+
+benches/curves.py still called the gain bench's settling and seed functions that the seeded-point rework had removed, so `make datasheet` could not run. It now settles through benches/settled.py and sweeps each setting in the same ngspice process (signoff sim benches/plots.toml curves at tt, five curves written).
