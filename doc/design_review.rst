@@ -92,7 +92,10 @@ the other blocks are schematics.
        search ran on a starved amplifier.
      - BIAS_OK also needs VDDA above about 2.8 V, with hysteresis.
      - make slow-ramp (outside CI) at slow_cold and fast_hot. The result is
-       recorded in Power-up on a 1 ms supply ramp: READY at 1055.5 us with 6.0 uV at slow_cold and at 906.5 us with 110.3 uV at fast_hot, both after VDDA passed 2.8 V. Run and passing.
+       recorded in Power-up on a 1 ms supply ramp: READY at 1056.5 us with
+       32.8 uV at slow_cold and at 906.5 us with 10.9 uV at fast_hot, both
+       after VDDA passed about 2.8 V (revision bc05e68, extracted op amp).
+       Run and passing.
    * - R8
      - medium
      - With VDDA up and VDDD absent, every up-shifter's outputs rise and the
