@@ -339,6 +339,8 @@ class Points:
     def __init__(self, deck_text, guessed, workdir, settled_draws, probes=DRAW_PROBES, settled_voltages=None,
                  setup=SELF_HEATING_OFF):
         self.setup = list(setup)
+        # options for the next points that `reset` would undo, such as the temperature
+        self.after_reset = []
         self.guessed = guessed
         self.settled_draws = settled_draws
         self.probes = probes
@@ -368,7 +370,8 @@ class Points:
         if seed is not None:
             lines += [f"alterparam s{index}={seed[node]:.9g}" for index, node in enumerate(self.guessed)
                       if node in seed]
-        lines += [*self.setup, "reset", "optran 1 1 1 0 10u 0", "op", "set filetype=ascii", f"write {raw}",
+        lines += [*self.setup, "reset", *self.after_reset, "optran 1 1 1 0 10u 0", "op", "set filetype=ascii",
+                  f"write {raw}",
                   'echo "operating point written"']
         if self.count == 1:
             lines += draw_commands(self.probes)
