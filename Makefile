@@ -12,7 +12,7 @@ LOGIC := build/rtl/calctl.vvp
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 CORE_GDS := build/gds/opamp.gds
 
-.PHONY: typ corners mc test rtl slow-ramp crossings datasheet clean gds core rules layout-picture
+.PHONY: typ corners mc test rtl logic slow-ramp crossings datasheet clean gds core rules layout-picture
 
 # whole amplifier on transistors at 27 C: power-up, calibration, 24 dB step
 typ: $(LOGIC)
@@ -55,6 +55,12 @@ datasheet: $(LOGIC)
 	$(PYTHON) doc/plots.py
 
 rtl: $(LOGIC)
+
+# the logic bench and the reset test of rtl/calctl.sv; the OpenROAD flow of the
+# logic goes on its own recipe line after them
+logic:
+	$(PYTHON) benches/logic_bench.py
+	$(PYTHON) benches/reset_test.py
 
 $(LOGIC): rtl/calctl.sv
 	mkdir -p $(dir $@)

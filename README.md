@@ -43,7 +43,9 @@ The table gives the worst figure of each row over the runs named beside it, with
 | VOUT on the driven side with VIN at a rail, at 3.0 / 3.6 V (V) | at least 0.2 | 0.71 / 1.24 | 0.59 / 1.12 | 0.84 / 1.37 | CI run |
 | VIN leakage with VDDD off, at 3.0 / 3.6 V (uA) | at most 1 | 5.0e-6 / 5.0e-6 | 5.0e-6 / 5.0e-6 | 5.4e-6 / 5.4e-6 | CI run |
 | BIAS_OK rising threshold, mean plus 6 sigma below 3.0 V | | not met | | | signoff/pending (design review R15) |
-| Model bandwidth against transistors, drift, logic bench, reset test, OpenROAD flow | | not built | | | signoff/pending |
+| Logic bench, failed checks | at most 0 | 0 | | | `signoff sim` of logic_bench, RTL alone |
+| Reset test, unknown output bits | at most 0 | 0 | | | `signoff sim` of reset_test, RTL alone |
+| Model bandwidth against transistors, drift, OpenROAD flow | | not built | | | signoff/pending |
 
 The power-up transient of tt seed 2 stops with "timestep too small" while the supplies ramp, so the four power-up rows have no value at tt and stand in signoff/pending (design review R22; Design failures, "Ramps from zero that stop"); the figures at tt above are seed 1's. The VIN leakage is mostly the simulator's 1 TOhm shunt on every node. The op amp's own sign-off, `signoff run signoff/opamp.toml` (DRC, LVS, extraction and the loop bench at three corners), ended SIGNOFF PASS in the same CI run: a core of 132.3 by 114.9 um.
 
@@ -80,16 +82,18 @@ Rows that are not met, and every part not built yet, stand in signoff/pending wi
 
 While RST_N or BIAS_OK is low the amplifier is a unity follower of VCM with the trim at mid-code. Once both are high, the logic waits 16 clocks and then takes seven decisions of 16 clocks each, MSB first. In each decision the amplifier is first reset in unity feedback, then INN is moved from VOUT to VCM (CMN closes half a clock before FB opens, so INN never floats) and the first stage integrates the residual offset on its Miller capacitors. The comparator reads VOUT against VCM at the end of the window, and an output above VCM clears the bit under test. A half-LSB current is added while CAL is high, so the search ends within half an LSB of zero. After the last decision the selected tap closes before CMN opens, VIN is connected and READY rises, about 150 us after RST_N at tt.
 
+The logic is checked on its own in two benches. The logic bench (Verilator) runs rtl/calctl.sv against a behavioural op amp, trim DAC and comparator, and follows a reference of the sequence above cycle by cycle. It calibrates 300 offsets across and beyond the trim range and disturbs the sequence in every phase with BIAS_OK drops, RST_N pulses, a stopped clock and gain changes. It checks the final code, READY on exactly the 130th rising edge after the start, that INN is held after every clock edge by a switch that also held it before the edge, and that no tap is closed while a decision runs. The reset test (Icarus) starts with every pin and flop unknown and fails on any output bit that is unknown once RST_N is low. Note that RST_N itself closes FB and opens CMN and the taps at one instant, so on a reset the hand-over rests on the switch delays rather than on the logic.
+
 ## Tools and commands
 
-The project needs ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, Icarus Verilog (for d_cosim), KLayout's Python module (the drawn core), Magic and Netgen (the sign-off's extraction and LVS), Python 3 with pytest, and `signoff`, the sign-off command installed on this machine. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which is the state of this revision.
+The project needs ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, Icarus Verilog (for d_cosim and the reset test), Verilator 5 (the logic bench), KLayout's Python module (the drawn core), Magic and Netgen (the sign-off's extraction and LVS), Python 3 with pytest, and `signoff`, the sign-off command installed on this machine. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which is the state of this revision.
 
 ```
 make typ     # the whole amplifier on transistors at 27 C: power-up, calibration, a 24 dB step
 make test    # the pytest tests and the whole signoff run, then signoff/pending (what .ci/run calls)
 ```
 
-Other targets: `make corners` and `make mc SEEDS=20` run every bench at each corner, without and with mismatch; `make core` draws the op amp, checks its rule margins, runs its own sign-off and then the stability, bandwidth and trim benches on its extracted netlist; `make crossings` runs each block's shortest bench at the eight crossing corners and writes doc/crossings.md; `make slow-ramp` runs the power-up on a 1 ms VDDA ramp at slow_cold and fast_hot; `make datasheet` redraws the plots in doc/ from runs at tt.
+Other targets: `make corners` and `make mc SEEDS=20` run every bench at each corner, without and with mismatch; `make core` draws the op amp, checks its rule margins, runs its own sign-off and then the stability, bandwidth and trim benches on its extracted netlist; `make crossings` runs each block's shortest bench at the eight crossing corners and writes doc/crossings.md; `make slow-ramp` runs the power-up on a 1 ms VDDA ramp at slow_cold and fast_hot; `make datasheet` redraws the plots in doc/ from runs at tt; `make logic` runs the logic bench and the reset test.
 
 ## Layout of the repository
 
@@ -97,7 +101,7 @@ Other targets: `make corners` and `make mc SEEDS=20` run every bench at each cor
 |---|---|
 | spice/ | one leaf a file (bias, opamp, ladder, calsw, trimdac, comparator, lsup, lsdown, logicdrv), and the levels above them, pga_analog and gridtrim |
 | rtl/ | calctl.sv, the calibration and gain logic |
-| benches/ | ngspice decks, the command benches (the trim replay, gain, stability; settled.py settles a mismatch sample from the nominal state of its corner) and the configurations of the runs kept outside CI |
+| benches/ | ngspice decks, the command benches (the trim replay, gain, stability; settled.py settles a mismatch sample from the nominal state of its corner), the logic bench and reset test (logic/, run by logic_bench.py and reset_test.py) and the configurations of the runs kept outside CI |
 | layout/ | the op amp's drawing on the kit's PCells (opamp.py), the project's own rule margins (rule_margins.py) and the picture's generator |
 | signoff/ | the configurations (gridtrim.toml for the whole amplifier, opamp.toml for the drawn core), the copies of the locked limits and the pending list |
 | tests/ | pytest tests, with their inputs in tests/cases/ |
