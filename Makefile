@@ -78,6 +78,11 @@ rules: gds
 layout-picture: gds
 	$(LAYOUT_PYTHON) layout/render.py $(CORE_GDS) doc/opamp_layout.png
 
+# the logic through the stock OpenROAD flow into build/flow, three figures on stdout
+.PHONY: flow
+flow:
+	SIGNOFF_DIR= $(PYTHON) flow/run.py
+
 spice/trimdac.spice: spice/trimdac.py
 	$(PYTHON) $<
 
