@@ -2,7 +2,7 @@
 
 CONFIG := signoff/gridtrim.toml
 CORNERS := tt slow_cold fast_hot
-BENCHES := trim_search gain stability bandwidth powerup typ stress startup noise swing
+BENCHES := trim_search gain stability bandwidth powerup typ stress startup noise swing model
 SEEDS ?= 20
 IVERILOG ?= iverilog
 PYTHON ?= python3
@@ -12,7 +12,7 @@ LOGIC := build/rtl/calctl.vvp
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 CORE_GDS := build/gds/opamp.gds
 
-.PHONY: typ corners mc test rtl logic slow-ramp crossings datasheet clean gds core rules layout-picture
+.PHONY: typ corners mc test rtl logic model drift mc-long slow-ramp crossings datasheet clean gds core rules layout-picture
 
 # whole amplifier on transistors at 27 C: power-up, calibration, 24 dB step
 typ: $(LOGIC)
@@ -56,11 +56,11 @@ datasheet: $(LOGIC)
 
 rtl: $(LOGIC)
 
-# the logic bench and the reset test of rtl/calctl.sv; the OpenROAD flow of the
-# logic goes on its own recipe line after them
+# Icarus reset test, Verilator bench, then the routed OpenROAD flow
 logic:
-	$(PYTHON) benches/logic_bench.py
 	$(PYTHON) benches/reset_test.py
+	$(PYTHON) benches/logic_bench.py
+	$(MAKE) flow
 
 $(LOGIC): rtl/calctl.sv
 	mkdir -p $(dir $@)
@@ -84,6 +84,22 @@ rules: gds
 layout-picture: gds
 	$(LAYOUT_PYTHON) layout/render.py $(CORE_GDS) doc/opamp_layout.png
 
+# the Verilog-A model compiled, fitted to block runs and compared at the three corners
+OSDI := build/model/gridtrim.osdi
+$(OSDI): model/gridtrim.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+model: $(OSDI) gds
+	signoff sim $(CONFIG) model --corner tt,slow_cold,fast_hot --samples 0 --out build/modelfit
+
+# long records on the model, written into doc/ whether they pass or not (outside CI)
+drift: $(OSDI) gds
+	$(PYTHON) doc/long_records.py drift
+
+mc-long: $(OSDI) gds
+	$(PYTHON) doc/long_records.py mc
+
 # the logic through the stock OpenROAD flow into build/flow, three figures on stdout
 .PHONY: flow
 flow:
@@ -93,7 +109,7 @@ spice/trimdac.spice: spice/trimdac.py
 	$(PYTHON) $<
 
 # both sign-off runs go ahead whatever the first one says, then the pending list
-test: $(LOGIC) gds
+test: $(LOGIC) $(OSDI) gds
 	$(PYTHON) -m pytest -q tests
 	$(LAYOUT_PYTHON) layout/rule_margins.py $(CORE_GDS)
 	status=0; \

@@ -16,9 +16,11 @@ sys.path.insert(0, str(ROOT / "model"))
 import fit  # noqa: E402
 
 TNOM = 27.0
+# block runs, and the model's sweep, which is finer than its fit
 RUN_TEMPERATURES = (27.0, -40.0, 100.0)
-# the model is swept more finely than it was fitted
 MODEL_TEMPERATURES = tuple(float(t) for t in range(-40, 101, 10)) + (TNOM,)
+FINE_RUN_TEMPERATURES = (27.0, -40.0, -20.0, 0.0, 50.0, 75.0, 100.0)
+FINE_MODEL_TEMPERATURES = tuple(float(t) for t in range(-40, 101, 5)) + (TNOM,)
 TOP = len(fit.GAINS_DB) - 1
 ENDS = (0, fit.MID_CODE, (1 << fit.BITS) - 1)
 VALUE = re.compile(r"^value (\S+) (\S+)$")
@@ -74,7 +76,8 @@ def temperature_card(runs):
             "lsb": lsb[0], "lsb_tc1": lsb[1] / lsb[0], "lsb_tc2": lsb[2] / lsb[0]}
 
 
-def main():
+def main(mode):
+    """`mode` is "drift", "fine" (more block temperatures) or "blocks" (the corner's own temperature only)."""
     workdir = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -84,27 +87,38 @@ def main():
     voltages, draws = settled.settle(header, netlist, ROOT, gain_error.BENCH, workdir)
     deck, guessed = settled.points_text(header, netlist, ROOT, gain_error.BENCH, voltages)
     session = settled.Points(deck, guessed, workdir, draws, settled_voltages=voltages)
+    if mode == "blocks":
+        temperatures = (float(os.environ["SIGNOFF_TEMP"]),)
+    else:
+        temperatures = FINE_RUN_TEMPERATURES if mode == "fine" else RUN_TEMPERATURES
+    model_temperatures = FINE_MODEL_TEMPERATURES if mode == "fine" else MODEL_TEMPERATURES
     try:
-        runs = {temperature: offsets_at(session, temperature) for temperature in RUN_TEMPERATURES}
+        runs = {temperature: offsets_at(session, temperature) for temperature in temperatures}
     finally:
         session.close()
 
-    card = temperature_card(runs)
-    code, offsets = fit.calibrate_and_drift(card, MODEL_TEMPERATURES, workdir, osdi, header, TNOM)
-    residual = offsets[MODEL_TEMPERATURES.index(TNOM)]
+    if mode == "blocks":
+        offsets = runs[temperatures[0]]
+        print(f"untrimmed_uv = {offsets[fit.MID_CODE] * 1e6:.2f}")
+        print(f"trim_lsb_uv = {(offsets[ENDS[-1]] - offsets[0]) / ENDS[-1] * 1e6:.3f}")
+        return
 
-    for temperature in RUN_TEMPERATURES:
+    card = temperature_card(runs)
+    code, offsets = fit.calibrate_and_drift(card, model_temperatures, workdir, osdi, header, TNOM)
+    residual = offsets[model_temperatures.index(TNOM)]
+
+    for temperature in temperatures:
         label = f"{temperature:g}".replace("-", "m")
         print(f"untrimmed_{label}c_uv = {runs[temperature][fit.MID_CODE] * 1e6:.2f}")
     print(f"trim_lsb_uv = {card['lsb'] * 1e6:.3f}")
     print(f"final_code = {code}")
     print(f"residual_uv = {residual * 1e6:.2f}")
-    print(f"drift_uv_per_c = {fit.drift(MODEL_TEMPERATURES, offsets, TNOM) * 1e6:.4f}")
+    print(f"drift_uv_per_c = {fit.drift(model_temperatures, offsets, TNOM) * 1e6:.4f}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1] if len(sys.argv) > 1 else "drift")
     except (RuntimeError, ValueError, KeyError, OSError, subprocess.TimeoutExpired) as failure:
         print(f"drift failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -284,10 +284,13 @@ def calibrate_and_drift(parameters, temperatures, folder, osdi, header, tnom=27.
         "  reset",
         f"  option temp={tnom}",
         "  op",
-        "  if abs(v(vout) - v(vcm)) > 0.5",
+        "  let out = v(vout) - v(vcm)",
+        '  set out = "$&out"',
+        "  setplot const",
+        "  if abs($out) > 0.5",
         '    echo "error: the model settled at a rail during the search"',
         "  end",
-        "  if v(vout) < v(vcm)",
+        "  if $out < 0",
         "    let code = trial",
         "  end",
         "  let bit = floor(bit / 2)",
@@ -316,3 +319,67 @@ def calibrate_and_drift(parameters, temperatures, folder, osdi, header, tnom=27.
     if missing:
         raise RuntimeError(f"the model's drift run printed no {missing}")
     return int(figures["code"]), [figures[f"offset_{index}"] for index in range(len(temperatures))]
+
+
+SAMPLE = re.compile(r"^sample (\d+) code (\S+) offset (\S+)$")
+
+
+def calibrate_many(samples, folder, osdi, header, name="record"):
+    """The model's search for each (vos, lsb) of `samples` at the corner's temperature.
+
+    Returns (code, input-referred offset after calibration at 24 dB) a sample.
+    """
+    card = {"gain": 4, "centre": 0, "code": MID_CODE, "vos": 0.0}
+    lines = circuit(card)
+    lines += [
+        ".control",
+        "pre_osdi OSDI",
+        "ac lin 1 10 10",
+        "let gain = mag(v(vout) / v(sig, vcms))",
+        'set gain = "$&gain"',
+        "setplot const",
+    ]
+    for index, (vos, lsb) in enumerate(samples):
+        lines += [
+            # altermod takes one parameter a command
+            f"altermod gtm vos={vos:.9g}",
+            f"altermod gtm lsb={lsb:.9g}",
+            "altermod gtm gain=0",
+            "altermod gtm centre=1",
+            "let code = 0",
+            f"let bit = {MID_CODE}",
+            "while bit >= 1",
+            "  let trial = code + bit",
+            "  altermod gtm code=$&trial",
+            "  op",
+            "  let out = v(vout) - v(vcm)",
+            '  set out = "$&out"',
+            "  setplot const",
+            "  if abs($out) > 0.5",
+            '    echo "error: the model settled at a rail during the search"',
+            "  end",
+            "  if $out < 0",
+            "    let code = trial",
+            "  end",
+            "  let bit = floor(bit / 2)",
+            "end",
+            "altermod gtm code=$&code",
+            "altermod gtm gain=4",
+            "altermod gtm centre=0",
+            "op",
+            "let offset = (v(vout) - v(vcm)) / $gain",
+            f'echo "sample {index} code $&const.code offset $&offset"',
+            "setplot const",
+        ]
+    lines += [".endc"]
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    run_deck(lines, folder, name, osdi, header)
+    found = {}
+    for line in deck.with_suffix(".log").read_text().splitlines():
+        match = SAMPLE.match(line.strip())
+        if match:
+            found[int(match.group(1))] = (int(float(match.group(2))), float(match.group(3)))
+    if sorted(found) != list(range(len(samples))):
+        raise RuntimeError(f"{deck.name}: {len(samples) - len(found)} of {len(samples)} samples printed nothing")
+    return [found[index] for index in range(len(samples))]

@@ -209,3 +209,12 @@ def test_model_run_fails_on_an_unknown_device(osdi):
     folder, compiled = osdi
     with pytest.raises(RuntimeError):
         fit.run_deck(["X1 1 0 nosuch", ".control", "op", ".endc"], folder, "device", compiled)
+
+
+def test_model_record_of_two_samples(osdi):
+    folder, compiled = osdi
+    # +1 mV at 0.3 mV a step ends on code 61 (+0.1 mV); -2 mV at 0.29 mV on 71 (+0.03 mV)
+    found = fit.calibrate_many([(1e-3, 0.3e-3), (-2e-3, 0.29e-3)], folder, compiled, header(folder))
+    assert [code for code, _ in found] == [61, 71]
+    assert found[0][1] == pytest.approx(0.1e-3, abs=2e-6)
+    assert found[1][1] == pytest.approx(0.03e-3, abs=2e-6)
