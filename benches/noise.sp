@@ -35,10 +35,13 @@ end
 let gain_db = db(v(vout)/v(sig, vcms))
 echo "gain_10k_db = $&gain_db"
 if abs(gain_db - 24) lt 0.2
-  noise v(vout) VSIG lin 1 10k 10k
+  * every device's density too, which benches/noise_parts.py splits by block
+  noise v(vout) VSIG lin 1 10k 10k 1
   setplot noise1
   let en_nv = inoise_spectrum * 1e9
   echo "en_nv = $&en_nv"
+  set filetype=ascii
+  write noise_parts.raw
 else
   echo "gain at 10 kHz off 24 dB, no noise printed"
 end

@@ -62,6 +62,23 @@ let ugf_mhz = ugf_hz / 1e6
 echo "a0_db = $&a0_db"
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_deg = $&pm_deg"
+
+* the NMOS output gate against the first-stage output, which is the PMOS gate
+let ngate = v(xopamp.ng) / v(triml)
+let ngate_db = db(ngate)
+let ngate_deg = 180 / pi * cph(ngate)
+meas ac ngate_db_100khz find ngate_db at = 1e5
+meas ac ngate_deg_100khz find ngate_deg at = 1e5
+meas ac ngate_db_1mhz find ngate_db at = 1e6
+meas ac ngate_deg_1mhz find ngate_deg at = 1e6
+meas ac ngate_db_ugf find ngate_db at = $&ugf_hz
+meas ac ngate_deg_ugf find ngate_deg at = $&ugf_hz
+echo "ngate_db_100khz = $&ngate_db_100khz"
+echo "ngate_deg_100khz = $&ngate_deg_100khz"
+echo "ngate_db_1mhz = $&ngate_db_1mhz"
+echo "ngate_deg_1mhz = $&ngate_deg_1mhz"
+echo "ngate_db_ugf = $&ngate_db_ugf"
+echo "ngate_deg_ugf = $&ngate_deg_ugf"
 .endc
 .end
 """
@@ -188,7 +205,8 @@ def main():
         raise RuntimeError(failure)
     printed = [line.strip() for line in output.splitlines() if FIGURE.match(line.strip())]
     names = {FIGURE.match(line).group(1) for line in printed}
-    missing = {"rzgm_p", "rzgm_n", "a0_db", "ugf_mhz", "pm_deg"} - names
+    missing = {"rzgm_p", "rzgm_n", "a0_db", "ugf_mhz", "pm_deg", "ngate_db_100khz", "ngate_deg_100khz",
+               "ngate_db_1mhz", "ngate_deg_1mhz", "ngate_db_ugf", "ngate_deg_ugf"} - names
     if missing:
         raise RuntimeError(f"not printed: {sorted(missing)}")
     for line in printed:
