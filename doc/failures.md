@@ -124,3 +124,27 @@ The first version of the shared nominal state named its stored file by a hash of
 ## Datasheet curves on a removed interface
 
 benches/curves.py still called the gain bench's settling and seed functions that the seeded-point rework had removed, so `make datasheet` could not run. It now settles through benches/settled.py and sweeps each setting in the same ngspice process (signoff sim benches/plots.toml curves at tt, five curves written).
+
+## Model: a false operating point at a rail
+
+The first Verilog-A model clipped VIN to its input reach and VOUT to its output limits with two soft clips. At unity gain, ngspice's DC solution from zero came back with VOUT at the lower clip (0.05 V) and the first-stage node at -1.8e4 V, a point whose residual was far from zero, and the model's search then kept every bit (code 127 at tt). A nodeset on VOUT did not cure it while the input clip stayed. The input reach is now taken to the output through the gain of the selected tap, so one clip holds both ends, the first stage saturates at 5 V through a tanh, VOUT starts from a nodeset at VCM, and the search stops with an error wherever the model's output sits more than 0.5 V from VCM.
+
+## Model: altermod sets one parameter
+
+The long record's first pass gave codes one step off the expected ones. ngspice's `altermod gtm vos=... lsb=...` had set vos and left lsb at its default, with no message. Each parameter now has its own altermod command, and a test runs two samples with known codes through the compiled model.
+
+## Trim DAC DNL from single bits
+
+The model bench first took each bit's weight from its own code against code 0 and built the DNL by superposition. The low bits came out 7% heavier than the MSB, and the 63 to 64 carry read -3.0 LSB at tt, while the offsets at codes 63 and 64 were 0.95 LSB apart. The steering currents do not add exactly, since the load nodes move with the code. The bench now solves both codes of every major carry (2^k - 1 and 2^k) and the ends, and reads 0.087 LSB at tt (signoff sim model, tt, extracted op amp).
+
+## Drift: slow points at -40 C
+
+Each drift sample solved its -40 C points from the 27 C state, and each took about 10 s of gmin stepping, twice over because the AC analysis that gives the gain repeats the DC solution. The first point at a new temperature is now solved alone, the others start from it, and the gain is read once a temperature: a sample takes 24 s in place of 43 s at tt.
+
+## Model bench: swing transient that stopped
+
+The model bench's swing ramp at 24 dB stopped with "timestep too small" in the bias core's XQ1 at 621 us, as the output reached the upper rail. With gear integration and trtol=1 for that transient, as the swing bench uses, it runs through at tt.
+
+## Start-up bench: a core that never starts voided its run
+
+With the start-up pull-up's gate planted on VDDA, the bias never started and the deck printed its 1000 us, but the measures of the rising supply and BIAS_OK failed with an error, and an ngspice error voids a run, so the row read "not measured" rather than missed. The three measures are listed as may fail, since the deck already turns their failure into 1000 us.
