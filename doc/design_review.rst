@@ -48,8 +48,13 @@ the other blocks are schematics.
      - stability.pm_deg at every corner, with Rz·gm of both nulling devices
        printed beside it. Run and passing on the extracted core: 74.3, 76.8
        and 70.9 degrees at tt, slow_cold and fast_hot (CI run of revision
-       95f869a). The AC of both output gates against the
-       first-stage output is not built yet (pending).
+       95f869a). The stability bench also prints the NMOS gate (NG)
+       against the first-stage output, which is the PMOS gate itself. At
+       tt (signoff sim stability, extracted core) NG follows it at -0.9 dB
+       and -11 degrees at 100 kHz, but at 1 MHz it reads -5.3 dB and -173
+       degrees: above a few hundred kHz NG is held by its own Miller
+       capacitor and moves with OUT, not with the first-stage output. The
+       loop gain, and with it the phase margin above, includes that path.
    * - R3
      - high
      - VIN held at a rail, or G stepped from 24 to 0 dB while driven, left a
@@ -119,7 +124,12 @@ the other blocks are schematics.
      - The two switches in series with the inputs are at most 1.5 kOhm.
      - noise.en_nv at tt. Run and passing against the 20 nV stretch row:
        17.6 nV/rtHz on the extracted core (CI run of revision 95f869a).
-       Per-device contributions are not printed yet (pending).
+       The bench now splits it by block from the per-device densities
+       (benches/noise_parts.py): op amp 15.4, ladder 7.3, trim DAC 4.2,
+       input switches 1.6 and bias 0.1 nV/rtHz at tt (signoff sim noise,
+       extracted core). The switches meet the fix; the op amp's share is
+       above the plan's 9.3 nV for the pair, and the largest single device
+       is the ladder's bottom resistor (6.1 nV/rtHz).
    * - R11
      - low
      - The pair's gm follows R, so GBW spans about 5.8 to 8.5 MHz.
