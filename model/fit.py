@@ -370,6 +370,8 @@ def calibrate_many(samples, folder, osdi, header, name="record"):
             "let offset = (v(vout) - v(vcm)) / $gain",
             f'echo "sample {index} code $&const.code offset $&offset"',
             "setplot const",
+            # every op leaves a plot, and a deck slows as they pile up
+            "destroy all",
         ]
     lines += [".endc"]
     folder = Path(folder)
