@@ -59,7 +59,15 @@ def offsets_at(session, temperature):
     mid = printed(session, at_24db(fit.MID_CODE), OFFSET + GAIN, ["d", "gain"])
     offsets = {fit.MID_CODE: mid["d"] / mid["gain"]}
     for code in (ENDS[0], ENDS[-1]):
-        offsets[code] = printed(session, at_24db(code), OFFSET, ["d"])["d"] / mid["gain"]
+        try:
+            found = printed(session, at_24db(code), OFFSET, ["d"])
+        except RuntimeError:
+            # Seed 8 at slow_cold did not converge in one step from mid-code to
+            # code 0. It goes through the code halfway, whose solution then
+            # seeds the end again.
+            printed(session, at_24db((code + fit.MID_CODE) // 2), OFFSET, ["d"])
+            found = printed(session, at_24db(code), OFFSET, ["d"])
+        offsets[code] = found["d"] / mid["gain"]
     return offsets
 
 

@@ -104,8 +104,9 @@ def mc_record():
     lines, records = [], {}
     for corner in CORNERS:
         seeds = [s for s in samples(out, "mc_blocks", corner) if s and {"untrimmed_uv", "trim_lsb_uv"} <= set(s)]
+        runs = f"{len(seeds)} of {SEEDS}" + (f" ({SEEDS - len(seeds)} runs failed)" if len(seeds) < SEEDS else "")
         if len(seeds) < 3:
-            lines.append(f"| {corner} | {len(seeds)} | runs failed | | | | |")
+            lines.append(f"| {corner} | {runs} | | | | | |")
             continue
         vos = np.array([s["untrimmed_uv"] for s in seeds]) * 1e-6
         lsb = np.array([s["trim_lsb_uv"] for s in seeds]) * 1e-6
@@ -118,7 +119,7 @@ def mc_record():
         outside = int(np.sum(np.abs(untrimmed) > 63 * np.array([d[1] for d in draws])))
         over = int(np.sum(np.abs(trimmed) * 1e6 > OFFSET_LIMIT_UV))
         records[corner] = (untrimmed, trimmed)
-        lines.append(f"| {corner} | {len(seeds)} | {vos.std(ddof=1) * 1e6:.0f} | {lsb.mean() * 1e6:.1f} | "
+        lines.append(f"| {corner} | {runs} | {vos.std(ddof=1) * 1e6:.0f} | {lsb.mean() * 1e6:.1f} | "
                      f"{np.max(np.abs(trimmed)) * 1e6:.1f} | {outside} | {over} |")
 
     text = [
