@@ -86,14 +86,14 @@ The logic is checked on its own in two benches. The logic bench (Verilator) runs
 
 ## Tools and commands
 
-The project needs ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, Icarus Verilog (for d_cosim and the reset test), Verilator 5 (the logic bench), KLayout's Python module (the drawn core), Magic and Netgen (the sign-off's extraction and LVS), Python 3 with pytest, and `signoff`, the sign-off command installed on this machine. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which is the state of this revision.
+The project needs ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, Icarus Verilog (for d_cosim and the reset test), Verilator 5 (the logic bench), OpenVAF (the Verilog-A model), OpenROAD-flow-scripts under FLOW_HOME with OpenROAD and Yosys (the logic's flow), KLayout's Python module (the drawn core), Magic and Netgen (the sign-off's extraction and LVS), Python 3 with numpy, matplotlib and pytest, and `signoff`, the sign-off command installed on this machine. SciPy is not installed here, so the fits are written with numpy alone. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which is the state of this revision.
 
 ```
 make typ     # the whole amplifier on transistors at 27 C: power-up, calibration, a 24 dB step
 make test    # the pytest tests and the whole signoff run, then signoff/pending (what .ci/run calls)
 ```
 
-Other targets: `make corners` and `make mc SEEDS=20` run every bench at each corner, without and with mismatch; `make core` draws the op amp, checks its rule margins, runs its own sign-off and then the stability, bandwidth and trim benches on its extracted netlist; `make crossings` runs each block's shortest bench at the eight crossing corners and writes doc/crossings.md; `make slow-ramp` runs the power-up on a 1 ms VDDA ramp at slow_cold and fast_hot; `make datasheet` redraws the plots in doc/ from runs at tt; `make logic` runs the logic bench and the reset test.
+Other targets: `make corners` and `make mc SEEDS=20` run every bench at each corner, without and with mismatch; `make core` draws the op amp, checks its rule margins, runs its own sign-off and then the stability, bandwidth and trim benches on its extracted netlist; `make crossings` runs each block's shortest bench at the eight crossing corners and writes doc/crossings.md; `make slow-ramp` runs the power-up on a 1 ms VDDA ramp at slow_cold and fast_hot; `make datasheet` redraws the plots in doc/ from runs at tt; `make logic` runs the reset test, the logic bench and the OpenROAD flow (`make flow` alone); `make model` compiles the Verilog-A model and runs the model bench at the three corners; `make drift` and `make mc-long` run the long records on the model and write doc/drift.md and doc/mc_long.md whether they pass or not.
 
 ## Layout of the repository
 
@@ -101,6 +101,8 @@ Other targets: `make corners` and `make mc SEEDS=20` run every bench at each cor
 |---|---|
 | spice/ | one leaf a file (bias, opamp, ladder, calsw, trimdac, comparator, lsup, lsdown, logicdrv), and the levels above them, pga_analog and gridtrim |
 | rtl/ | calctl.sv, the calibration and gain logic |
+| model/ | gridtrim.va, the Verilog-A model of the amplifier, and fit.py, its fit to block runs and the runs of the compiled model |
+| flow/ | the OpenROAD flow of the logic: configuration, constraints and the script that runs it and reads its slack |
 | benches/ | ngspice decks, the command benches (the trim replay, gain, stability; settled.py settles a mismatch sample from the nominal state of its corner), the logic bench and reset test (logic/, run by logic_bench.py and reset_test.py) and the configurations of the runs kept outside CI |
 | layout/ | the op amp's drawing on the kit's PCells (opamp.py), the project's own rule margins (rule_margins.py) and the picture's generator |
 | signoff/ | the configurations (gridtrim.toml for the whole amplifier, opamp.toml for the drawn core), the copies of the locked limits and the pending list |
