@@ -116,8 +116,10 @@ the other blocks are schematics.
      - VDDA first and VDDD later with RST_N high: the logic is never reset.
      - RST_N is specified low until both supplies are valid, and every bench
        follows that order.
-     - The Icarus reset test that starts from unknown state is not built
-       yet (pending: reset test).
+     - reset_test.unknown_outputs, held to 0 by the locked row
+       logic_reset: Icarus starts with every pin and flop unknown, asserts
+       RST_N and counts every output bit still unknown, over two
+       calibrations. Run and passing: 0 (signoff sim reset_test).
    * - R10
      - low
      - Minimum-size input-side transmission gates add 8 to 10 nV/rtHz each.
@@ -222,7 +224,10 @@ the other blocks are schematics.
      - SETTLE clears the tap once FB is closed.
      - An Icarus test drops BIAS_OK for one cycle at eleven points of the
        sequence and fails on a closed tap during any decision. Run and
-       passing; the old logic fails it at four of them.
+       passing; the old logic fails it at four of them. The logic bench
+       (Verilator, locked row logic_bench) drops BIAS_OK for one and five
+       edges in every phase and checks that no tap is closed while a
+       decision runs: 0 failures (signoff sim logic_bench).
    * - R17
      - medium
      - A VIN step from 0 V to VDDA at 0 dB put 2.14 V of reverse VBE on
