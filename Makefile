@@ -50,9 +50,11 @@ crossings: $(LOGIC)
 	  --out build/crossings
 	$(PYTHON) doc/crossings.py
 
-# datasheet curves and waveforms at tt into doc/*.png (outside CI)
-datasheet: $(LOGIC)
-	$(PYTHON) doc/plots.py
+# characterisation at the three corners, the plots and the tables of
+# doc/datasheet.md (outside CI); DATASHEET_FLAGS=--reuse keeps finished runs
+DATASHEET_FLAGS ?=
+datasheet: $(LOGIC) gds
+	$(PYTHON) doc/datasheet.py $(DATASHEET_FLAGS)
 
 rtl: $(LOGIC)
 
@@ -81,12 +83,15 @@ layout-picture: gds
 spice/trimdac.spice: spice/trimdac.py
 	$(PYTHON) $<
 
-# both sign-off runs go ahead whatever the first one says, then the pending list
+# both sign-off runs go ahead whatever the first one says, then the pending
+# list; the revision is kept beside the run's values for the datasheet
 test: $(LOGIC) gds
 	$(PYTHON) -m pytest -q tests
 	$(LAYOUT_PYTHON) layout/rule_margins.py $(CORE_GDS)
 	status=0; \
+	revision=$$(git describe --always --dirty --abbrev=7); \
 	signoff run $(CONFIG) || status=1; \
+	echo "$$revision" > build/signoff/gridtrim/revision.txt; \
 	signoff run signoff/opamp.toml || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the tt runs of benches/plots.toml (make plots)."""
+"""Gain curves and power-up waveforms from the tt runs of benches/plots.toml, drawn for doc/datasheet.py."""
 
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,16 +11,8 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-RUNS = ROOT / "build" / "plots"
 DOC = ROOT / "doc"
 GAINS_DB = [0, 6, 12, 18, 24]
-
-
-def run(bench):
-    out = RUNS / bench
-    subprocess.run(["signoff", "sim", "benches/plots.toml", bench, "--corner", "tt",
-                    "--samples", "0", "--out", str(out)], cwd=ROOT, check=True)
-    return out / "spec" / bench / "tt"
 
 
 def columns(path, count):
@@ -41,7 +32,7 @@ def first_rise(time, signal, after=0.0):
     return time[rises[0]]
 
 
-def gain_curves(folder):
+def gain_curves(folder, source):
     fig, ax = plt.subplots(figsize=(6, 3.6))
     for setting, gain in enumerate(GAINS_DB):
         frequency, (gain_db,) = columns(folder / f"curve{setting}.txt", 1)
@@ -51,12 +42,12 @@ def gain_curves(folder):
     ax.set_ylim(-20, 30)
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=8)
-    ax.set_title("Closed-loop response, tt, schematic, 5 pF load")
+    ax.set_title(f"Closed-loop response, tt, {source}, 5 pF load")
     fig.tight_layout()
     fig.savefig(DOC / "gain_curves.png", dpi=90)
 
 
-def waveforms(folder):
+def waveforms(folder, source):
     time, traces = columns(folder / "waves.txt", 14)
     vout, vcm, ready, inn, fb, cmn, sig = traces[:7]
     bits = traces[7:]
@@ -72,7 +63,7 @@ def waveforms(folder):
     axes[2].plot(us, ready)
     axes[2].set_ylabel("READY (V)")
     axes[2].set_xlabel("time (us)")
-    axes[0].set_title("Power-up, calibration and a 50 mV step at 24 dB, tt, schematic")
+    axes[0].set_title(f"Power-up, calibration and a 50 mV step at 24 dB, tt, {source}")
     for ax in axes:
         ax.grid(True, alpha=0.3)
     fig.tight_layout()
@@ -91,13 +82,9 @@ def waveforms(folder):
     axes[1].set_ylabel("V")
     axes[1].set_xlabel("time (us)")
     axes[1].legend(fontsize=8)
-    axes[0].set_title("First decision: CMN closes before FB opens, tt, schematic")
+    axes[0].set_title(f"First decision: CMN closes before FB opens, tt, {source}")
     for ax in axes:
         ax.grid(True, alpha=0.3)
     fig.tight_layout()
     fig.savefig(DOC / "r1_transition.png", dpi=90)
 
-
-if __name__ == "__main__":
-    gain_curves(run("curves"))
-    waveforms(run("waves"))

@@ -89,7 +89,7 @@ make typ     # the whole amplifier on transistors at 27 C: power-up, calibration
 make test    # the pytest tests and the whole signoff run, then signoff/pending (what .ci/run calls)
 ```
 
-Other targets: `make corners` and `make mc SEEDS=20` run every bench at each corner, without and with mismatch; `make core` draws the op amp, checks its rule margins, runs its own sign-off and then the stability, bandwidth and trim benches on its extracted netlist; `make crossings` runs each block's shortest bench at the eight crossing corners and writes doc/crossings.md; `make slow-ramp` runs the power-up on a 1 ms VDDA ramp at slow_cold and fast_hot; `make datasheet` redraws the plots in doc/ from runs at tt.
+Other targets: `make corners` and `make mc SEEDS=20` run every bench at each corner, without and with mismatch; `make core` draws the op amp, checks its rule margins, runs its own sign-off and then the stability, bandwidth and trim benches on its extracted netlist; `make crossings` runs each block's shortest bench at the eight crossing corners and writes doc/crossings.md; `make slow-ramp` runs the power-up on a 1 ms VDDA ramp at slow_cold and fast_hot; `make datasheet` runs the characterisation benches of benches/datasheet.toml at the three corners and the plot benches at tt, and writes the tables and plots of doc/datasheet.md from them and from the last sign-off run's values.
 
 ## Layout of the repository
 
@@ -101,4 +101,4 @@ Other targets: `make corners` and `make mc SEEDS=20` run every bench at each cor
 | layout/ | the op amp's drawing on the kit's PCells (opamp.py), the project's own rule margins (rule_margins.py) and the picture's generator |
 | signoff/ | the configurations (gridtrim.toml for the whole amplifier, opamp.toml for the drawn core), the copies of the locked limits and the pending list |
 | tests/ | pytest tests, with their inputs in tests/cases/ |
-| doc/ | design review, failure notes, the crossing and 1 ms ramp records with their generators, and the plots |
+| doc/ | the datasheet, design review, failure notes, the crossing and 1 ms ramp records with their generators, and the plots |
