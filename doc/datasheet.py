@@ -19,6 +19,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+import matplotlib.ticker
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -42,6 +43,9 @@ CORES = 2
 GAINS_DB = (0, 6, 12, 18, 24)
 HEADER = ["row", "where", "value", "unit", "netlist"]
 SAMPLE = re.compile(r"\bsample (\d+)\b")
+RUN_FOLDER = re.compile(r"^(tt|slow_cold|fast_hot)(?:_sample_(\d+))?(?:_vdd_([0-9.]+))?$")
+FIGURE_LINE = re.compile(r"^([a-z_0-9]+) = (.*)$")
+FAILED_LINE = re.compile(r"^\s*error\b|timestep too small|aborted|no convergence", re.IGNORECASE)
 LARGEST_PNG = 100_000
 
 # figures of benches that simulate no transistors
@@ -115,6 +119,7 @@ class Run:
     key: str
     folders: tuple
     values: tuple
+    logged: tuple = ()
 
 
 # inputs
@@ -142,6 +147,58 @@ def read_values(path):
             if not math.isfinite(value):
                 raise DataError(f"{path}:{line}: value {text!r} is not finite")
             values.append(Value(row, corner, detail.strip(), value, unit))
+    return values
+
+
+def report_items(folder):
+    """Status and text of each row of the run's report, by row name."""
+    path = folder / "report.json"
+    try:
+        items = json.loads(path.read_text())["checks"]["spec"]["items"]
+        return {item["name"]: (item["status"], item.get("text", "")) for item in items}
+    except (OSError, ValueError, KeyError, TypeError) as failure:
+        raise DataError(f"{path}: no readable spec items: {failure}") from failure
+
+
+def logged_values(folder, row):
+    """Values of `row` from the logs of its bench's runs that finished, for a row that the run kept no value of.
+
+    The sign-off run records no value for a row once one of its runs fails,
+    so the figures of the other runs are read from their logs. A run whose
+    log shows an ngspice error, or prints the figure as no number, gives no
+    value and is left out.
+    """
+    bench, name = row["figure"].split(".")
+    place = folder / "spec" / bench
+    if not place.is_dir():
+        raise DataError(f"{place}: no runs of {bench}")
+    corners = row.get("corners", CORNERS)
+    values = []
+    for run in sorted(place.iterdir()):
+        match = RUN_FOLDER.match(run.name)
+        if match is None:
+            raise DataError(f"{run}: not a run folder")
+        corner, sample, vdd = match.groups()
+        if corner not in corners:
+            continue
+        logs = [run / "run.log", run / "command.log"]
+        log = next((path for path in logs if path.is_file()), None)
+        if log is None:
+            raise DataError(f"{run}: no log")
+        lines = log.read_text().splitlines()
+        if any(FAILED_LINE.search(line) for line in lines):
+            continue
+        printed = [found.group(2).strip() for found in map(FIGURE_LINE.match, lines)
+                   if found and found.group(1) == name]
+        if not printed:
+            continue
+        detail = " ".join(filter(None, [f"sample {sample}" if sample else "", f"vdd={vdd}" if vdd else ""]))
+        for text in printed:
+            try:
+                value = float(text)
+            except ValueError:
+                raise DataError(f"{log}: {name} = {text!r} in a run without an error") from None
+            values.append(Value(row["name"], corner, detail, value, row.get("unit", "")))
     return values
 
 
@@ -325,8 +382,15 @@ def characteristics(rows, runs, sources, built, complete=("datasheet",)):
             origin, run = sources[row["name"]], key
             if summary.missing and key in complete:
                 raise DataError(f"row {row['name']}: no value at {', '.join(summary.missing)} in the {key} run")
+            if row["name"] in runs[key].logged and not summary.missing:
+                raise DataError(f"row {row['name']}: the {key} run reports a run without a value, "
+                                "which its logs do not show")
             if summary.missing:
-                notes.append(f"{parameter} ({row['name']}): no value at {', '.join(summary.missing)}.")
+                note = f"- {parameter} ({row['name']}): no value at {', '.join(summary.missing)}."
+                if row["name"] in runs[key].logged:
+                    note += (f" The {key} run then keeps no value of the row, so the figures above are those"
+                             " printed in the logs of its other runs.")
+                notes.append(note)
         lines.append(table_line([parameter, condition, *cells, limit(row), unit, origin, run]))
     return lines, notes
 
@@ -430,6 +494,20 @@ def draw_curves(reuse, cores):
         raise DataError(f"plots: {failure}") from failure
 
 
+def signoff_values(folder):
+    """The sign-off run's values, with those of its rows that the run kept none of read from the logs."""
+    values = read_values(folder / "spec" / "values.csv")
+    recorded = {value.row for value in values}
+    items = report_items(folder)
+    logged = []
+    for row in spec_rows(SIGNOFF_CONFIG):
+        status, _ = items.get(row["name"], ("", ""))
+        if status == "error" and row["name"] not in recorded:
+            values += logged_values(folder, row)
+            logged.append(row["name"])
+    return Run("sign-off", (folder,), tuple(values), tuple(logged))
+
+
 def merged(folders, key):
     values = []
     for folder in folders:
@@ -458,6 +536,9 @@ def noise_plot():
         except ValueError as failure:
             raise DataError(str(failure)) from failure
         axes.loglog(frequency, density * 1e9, label=corner, linewidth=2 if corner == "tt" else 1)
+    axes.set_yticks([10, 20, 50, 100, 200, 500])
+    axes.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axes.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input noise (nV/rtHz)")
     axes.grid(True, which="both", alpha=0.3)
@@ -589,7 +670,7 @@ def main(argv=None):
     signoff = signoff_stamp()
     folders = [RUNS / kind / corner for kind in ("bench", "offsets") for corner in CORNERS]
     runs = {
-        "sign-off": Run("sign-off", (SIGNOFF_RUN,), tuple(read_values(SIGNOFF_RUN / "spec" / "values.csv"))),
+        "sign-off": signoff_values(SIGNOFF_RUN),
         "datasheet": merged(folders, "datasheet"),
     }
     write(runs, signoff)

@@ -2,6 +2,7 @@
 
 import importlib.util
 import json
+import shutil
 from pathlib import Path
 
 import pytest
@@ -135,7 +136,7 @@ def test_characteristics_note_a_missing_corner():
     partial = runs()
     partial["sign-off"] = datasheet.Run("sign-off", (CASES,), partial["sign-off"].values[:2])
     _, notes = datasheet.characteristics(rows(), partial, SOURCES, BUILT)
-    assert notes == ["Loop phase margin (phase_margin): no value at fast_hot."]
+    assert notes == ["- Loop phase margin (phase_margin): no value at fast_hot."]
 
 
 def test_characteristics_incomplete_datasheet_run_fails():
@@ -236,3 +237,46 @@ def test_replace_block_without_markers_fails():
         datasheet.replace_block(MARKED, "ranges", ["x"])
     with pytest.raises(datasheet.DataError):
         datasheet.replace_block(MARKED + MARKED, "table", ["x"])
+
+
+# sign-off run
+
+def ready_row():
+    return next(row for row in datasheet.spec_rows(datasheet.SIGNOFF_CONFIG) if row["name"] == "ready_time")
+
+
+def test_signoff_values_reads_the_logs_of_a_row_with_a_failed_run():
+    run = datasheet.signoff_values(CASES / "signoff_run")
+    assert run.logged == ("ready_time",)
+    ready = sorted((value.corner, value.detail, value.value) for value in run.values if value.row == "ready_time")
+    assert ready == [("fast_hot", "sample 1", 143.9), ("fast_hot", "sample 2", 146.0),
+                     ("slow_cold", "sample 1", 145.1), ("slow_cold", "sample 2", 144.2),
+                     ("tt", "sample 1", 144.504)]
+    summary = datasheet.summarise(ready_row(), run.values)
+    assert summary.missing == ["tt seed 2"]
+    assert (summary.least, summary.typical, summary.greatest) == (143.9, 144.504, 146.0)
+
+
+def test_logged_values_garbled_figure_fails(tmp_path):
+    shutil.copytree(CASES / "signoff_run", tmp_path / "run")
+    log = tmp_path / "run" / "spec" / "powerup" / "slow_cold_sample_1" / "run.log"
+    log.write_text(log.read_text().replace("ready_us = 145.1", "ready_us = 14x5"))
+    with pytest.raises(datasheet.DataError, match="14x5"):
+        datasheet.logged_values(tmp_path / "run", ready_row())
+
+
+def test_signoff_values_without_report_fails(tmp_path):
+    shutil.copytree(CASES / "signoff_run", tmp_path / "run")
+    (tmp_path / "run" / "report.json").unlink()
+    with pytest.raises(datasheet.DataError, match="report.json"):
+        datasheet.signoff_values(tmp_path / "run")
+
+
+def test_logged_row_without_a_failed_run_fails(tmp_path):
+    shutil.copytree(CASES / "signoff_run", tmp_path / "run")
+    log = tmp_path / "run" / "spec" / "powerup" / "tt_sample_2" / "run.log"
+    log.write_text((tmp_path / "run" / "spec" / "powerup" / "tt_sample_1" / "run.log").read_text())
+    run = datasheet.signoff_values(tmp_path / "run")
+    row = {**ready_row(), "_run": "sign-off"}
+    with pytest.raises(datasheet.DataError, match="logs do not show"):
+        datasheet.characteristics([row], {"sign-off": run}, {"ready_time": "extracted op amp"}, {"powerup"})
