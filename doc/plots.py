@@ -42,7 +42,7 @@ def gain_curves(folder, source):
     ax.set_ylim(-20, 30)
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=8)
-    ax.set_title(f"Closed-loop response, tt, {source}, 5 pF load")
+    ax.set_title(f"Closed-loop response, tt, {source}, 5 pF load", fontsize=10)
     fig.tight_layout()
     fig.savefig(DOC / "gain_curves.png", dpi=90)
 
@@ -63,7 +63,7 @@ def waveforms(folder, source):
     axes[2].plot(us, ready)
     axes[2].set_ylabel("READY (V)")
     axes[2].set_xlabel("time (us)")
-    axes[0].set_title(f"Power-up, calibration and a 50 mV step at 24 dB, tt, {source}")
+    axes[0].set_title(f"Power-up, calibration and a 50 mV step at 24 dB, tt, {source}", fontsize=10)
     for ax in axes:
         ax.grid(True, alpha=0.3)
     fig.tight_layout()
@@ -82,7 +82,7 @@ def waveforms(folder, source):
     axes[1].set_ylabel("V")
     axes[1].set_xlabel("time (us)")
     axes[1].legend(fontsize=8)
-    axes[0].set_title(f"First decision: CMN closes before FB opens, tt, {source}")
+    axes[0].set_title(f"First decision: CMN closes before FB opens, tt, {source}", fontsize=10)
     for ax in axes:
         ax.grid(True, alpha=0.3)
     fig.tight_layout()
