@@ -608,6 +608,38 @@ def revisions(folders):
     return ", ".join(sorted({stamp(folder)["revision"] for folder in folders}))
 
 
+def agreement(first, second):
+    """Points held by both runs, as {row: (count, largest difference)}."""
+    def keyed(run):
+        found = {}
+        for value in run.values:
+            found.setdefault((value.row, value.corner, value.detail), []).append(value.value)
+        return found
+
+    left, right = keyed(first), keyed(second)
+    rows = {}
+    for key in sorted(left.keys() & right.keys()):
+        if len(left[key]) != len(right[key]):
+            continue
+        difference = max(abs(a - b) for a, b in zip(sorted(left[key]), sorted(right[key])))
+        count, largest = rows.get(key[0], (0, 0.0))
+        rows[key[0]] = (count + 1, max(largest, difference))
+    return rows
+
+
+def agreement_line(first, second):
+    rows = agreement(first, second)
+    if not rows:
+        return f"- The {first.key} and {second.key} runs share no point."
+    count = sum(points for points, _ in rows.values())
+    names = ", ".join(sorted(rows))
+    differing = {row: largest for row, (_, largest) in rows.items() if largest != 0}
+    if not differing:
+        return f"- The {first.key} and {second.key} runs share {count} points ({names}), and agree at every one."
+    worst = ", ".join(f"{row} by {number(largest)}" for row, largest in sorted(differing.items()))
+    return f"- The {first.key} and {second.key} runs share {count} points ({names}), and differ at most in {worst}."
+
+
 def run_legend(signoff):
     bench = {corner: RUNS / "bench" / corner for corner in CORNERS}
     offsets = {corner: RUNS / "offsets" / corner for corner in CORNERS}
@@ -647,7 +679,7 @@ def write(runs, signoff):
     text = DATASHEET.read_text()
     text = replace_block(text, "characteristics", table + ([""] + notes if notes else []))
     text = replace_block(text, "ranges", ranges)
-    text = replace_block(text, "runs", run_legend(signoff))
+    text = replace_block(text, "runs", run_legend(signoff) + [agreement_line(runs["sign-off"], runs["datasheet"])])
     DATASHEET.write_text(text)
 
     limit_uv = next(row["max"] for row in signoff_rows if row["name"] == "offset_after_cal")

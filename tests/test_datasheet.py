@@ -280,3 +280,18 @@ def test_logged_row_without_a_failed_run_fails(tmp_path):
     row = {**ready_row(), "_run": "sign-off"}
     with pytest.raises(datasheet.DataError, match="logs do not show"):
         datasheet.characteristics([row], {"sign-off": run}, {"ready_time": "extracted op amp"}, {"powerup"})
+
+
+def test_agreement_in_either_order():
+    first = datasheet.Run("sign-off", (CASES,), tuple(
+        values("offset_after_cal", [("tt", "sample 1", 120.0), ("tt", "sample 2", 130.0)])
+        + values("phase_margin", [("tt", "", 74.0)], "deg")))
+    second = datasheet.Run("datasheet", (CASES,), tuple(
+        values("offset_after_cal", [("tt", "sample 2", 130.5), ("tt", "sample 1", 120.0)])
+        + values("slew_rise", [("tt", "", 5.2)], "V/us")))
+    assert datasheet.agreement(first, second) == {"offset_after_cal": (2, 0.5)}
+    assert datasheet.agreement(second, first) == {"offset_after_cal": (2, 0.5)}
+    assert datasheet.agreement_line(first, second) == (
+        "- The sign-off and datasheet runs share 2 points (offset_after_cal), and differ at most in "
+        "offset_after_cal by 0.5.")
+    assert datasheet.agreement_line(first, first).endswith("and agree at every one.")
