@@ -605,7 +605,8 @@ def cpu_minutes(folders):
 
 
 def revisions(folders):
-    return ", ".join(sorted({stamp(folder)["revision"] for folder in folders}))
+    names = sorted({stamp(folder)["revision"] for folder in folders})
+    return f"revision {names[0]}" if len(names) == 1 else f"revisions {', '.join(names[:-1])} and {names[-1]}"
 
 
 def agreement(first, second):
@@ -649,10 +650,10 @@ def run_legend(signoff):
     return [
         f"- sign-off: `signoff run {SIGNOFF_CONFIG}` at revision {signoff['revision']}, every row with its "
         "locked sample count.",
-        f"- datasheet: `signoff sim {CONFIG}` at revision {revisions([*bench.values(), *offsets.values()])}, "
+        f"- datasheet: `signoff sim {CONFIG}` at {revisions([*bench.values(), *offsets.values()])}, "
         f"with {', '.join(BENCHES)} at each corner without mismatch and {OFFSET_BENCH} with {SEEDS} seeds a "
         f"corner. CPU minutes of the benches and of the seeds: {times}.",
-        f"- plots: `signoff sim benches/plots.toml curves` and `waves` at tt at revision {revisions(plots)}, "
+        f"- plots: `signoff sim benches/plots.toml curves` and `waves` at tt at {revisions(plots)}, "
         f"{cpu_minutes(plots):.1f} CPU minutes.",
     ]
 
