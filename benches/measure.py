@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-# supply rejection points, Hz
+# points of the rejection and noise figures, Hz
 REJECTION_POINTS = (1e3, 1e4, 1e5)
 NOISE_POINTS = (1e3, 1e4, 1e5)
 UNITY_TOLERANCE_DB = 0.1
