@@ -12,7 +12,7 @@ CASES = ROOT / "tests" / "cases"
 
 
 def values():
-    return noise_parts.read_raw((CASES / "noise_parts.raw").read_text())
+    return noise_parts.read_raw((CASES / "noise_parts_raw.txt").read_text())
 
 
 def test_blocks_of_a_known_split():
@@ -47,6 +47,6 @@ def test_a_run_without_totals_fails():
 
 
 def test_a_garbled_raw_file_fails():
-    text = (CASES / "noise_parts.raw").read_text().replace("No. Points: 1", "No. Points: 2")
+    text = (CASES / "noise_parts_raw.txt").read_text().replace("No. Points: 1", "No. Points: 2")
     with pytest.raises(RuntimeError):
         noise_parts.read_raw(text)
