@@ -48,8 +48,9 @@ FIGURE_LINE = re.compile(r"^([a-z_0-9]+) = (.*)$")
 FAILED_LINE = re.compile(r"^\s*error\b|timestep too small|aborted|no convergence", re.IGNORECASE)
 LARGEST_PNG = 100_000
 
-# figures of benches that simulate no transistors
-MODEL_BENCHES = {"model", "drift"}
+# rows whose figure the model gives; the model bench's other rows come from its
+# block runs on transistors
+MODEL_ROWS = {"model_agreement", "drift"}
 LOGIC_BENCHES = {"logic_bench": "RTL", "reset_test": "RTL", "flow": "routed logic"}
 
 # Rows of the characteristics table in their order: the row's name, the
@@ -63,6 +64,7 @@ LAYOUT = [
     ("untrimmed_sigma", "Input offset before calibration, sigma", "20 seeds a corner"),
     ("trim_range", "Trim half-range referred to the input, smaller side", "20 seeds a corner"),
     ("offset_untrimmed_inside", "Margin of the untrimmed offset inside the trim range", "20 seeds a corner"),
+    ("trim_dnl", "Trim DAC DNL, largest at a major carry", "normal operation at 24 dB, no mismatch"),
     ("drift", "Offset drift after a 27 C calibration", "-40 to 100 C, worst of 20 seeds"),
     ("input_bias_current", "Input bias current into VIN", "VIN at VCM, normal operation at 0 dB"),
     ("gain_error", "Gain error at 1 kHz", "each of the five settings, 20 seeds a corner"),
@@ -241,7 +243,7 @@ def opamp_netlist(folder):
 
 def source(row, folders):
     bench = row["figure"].split(".")[0]
-    if bench in MODEL_BENCHES:
+    if row["name"] in MODEL_ROWS:
         return "model"
     if bench in LOGIC_BENCHES:
         return LOGIC_BENCHES[bench]

@@ -48,13 +48,17 @@ the other blocks are schematics.
      - stability.pm_deg at every corner, with Rz·gm of both nulling devices
        printed beside it. Run and passing on the extracted core: 74.3, 76.8
        and 70.9 degrees at tt, slow_cold and fast_hot (CI run of revision
-       95f869a). The stability bench also prints the NMOS gate (NG)
-       against the first-stage output, which is the PMOS gate itself. At
-       tt (signoff sim stability, extracted core) NG follows it at -0.9 dB
-       and -11 degrees at 100 kHz, but at 1 MHz it reads -5.3 dB and -173
-       degrees: above a few hundred kHz NG is held by its own Miller
-       capacitor and moves with OUT, not with the first-stage output. The
-       loop gain, and with it the phase margin above, includes that path.
+       95f869a, and the same in the CI run of 87eca2d). The stability
+       bench now also prints the NMOS gate (NG) against the first-stage
+       output, which is the PMOS gate itself. NG follows it at -0.9 dB and
+       -11 degrees at 10 kHz (signoff sim stability, tt), but in the CI run
+       of 87eca2d it lags by 86, 96 and 76 degrees at 100 kHz (-2.9, -3.1
+       and -2.6 dB at tt, slow_cold and fast_hot) and by 170 to 177 degrees
+       at 1 MHz. So the floating control carries the first-stage output in
+       phase only up to some tens of kHz, and above that NG is held by its
+       own Miller capacitor. The fix as planned does not hold over the
+       loop's band, but the loop gain, and with it the phase margin above,
+       includes that path, and the margin holds at every corner.
    * - R3
      - high
      - VIN held at a rail, or G stepped from 24 to 0 dB while driven, left a

@@ -20,7 +20,7 @@ gridtrim-pga is a closed-loop programmable-gain amplifier on IHP SG13G2. It sits
 
 ## Results
 
-The table gives the worst figure of each row over the runs named beside it, with the sample counts of the locked rows. "CI run" is the whole `signoff run signoff/gridtrim.toml` that `make test` made inside .ci/run on a clean clone of revision 95f869a (and of 43c8d1d, 0aa5999 and 41b90c8 before it, with the same figures); it ended SIGNOFF OPEN. In every run the op amp is the netlist extracted from its drawn core (build/gds/opamp.gds, drawn by layout/opamp.py), and the other blocks are schematics with estimated wire loads.
+The table gives the worst figure of each row over the runs named beside it, with the sample counts of the locked rows. "CI run" is the whole `signoff run signoff/gridtrim.toml` that `make test` made inside .ci/run on a clean clone of revision 87eca2d (and of 95f869a, 43c8d1d, 0aa5999 and 41b90c8 before it, with the same figures on the rows they shared); it ended SIGNOFF OPEN. In every run the op amp is the netlist extracted from its drawn core (build/gds/opamp.gds, drawn by layout/opamp.py), and the other blocks are schematics with estimated wire loads.
 
 | Row | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
@@ -43,11 +43,15 @@ The table gives the worst figure of each row over the runs named beside it, with
 | VOUT on the driven side with VIN at a rail, at 3.0 / 3.6 V (V) | at least 0.2 | 0.71 / 1.24 | 0.59 / 1.12 | 0.84 / 1.37 | CI run |
 | VIN leakage with VDDD off, at 3.0 / 3.6 V (uA) | at most 1 | 5.0e-6 / 5.0e-6 | 5.0e-6 / 5.0e-6 | 5.4e-6 / 5.4e-6 | CI run |
 | BIAS_OK rising threshold, mean plus 6 sigma below 3.0 V | | not met | | | signoff/pending (design review R15) |
-| Logic bench, failed checks | at most 0 | 0 | | | `signoff sim` of logic_bench, RTL alone |
-| Reset test, unknown output bits | at most 0 | 0 | | | `signoff sim` of reset_test, RTL alone |
-| Model bandwidth against transistors, drift, OpenROAD flow | | not built | | | signoff/pending |
+| Model 24 dB bandwidth against the transistors (%) | at most 15 | 4.60 | 3.95 | 5.40 | CI run, model bench |
+| Trim DAC DNL, largest at a major carry (LSB), project row | at most 0.3 | 0.087 | 0.104 | 0.074 | CI run, model bench's block runs |
+| Offset drift after a 27 C calibration (uV/C), stretch | at most 2 | 4.49 (not met) | | | CI run, model, 20 seeds |
+| Logic bench, failed checks | at most 0 | 0 | | | CI run, RTL alone |
+| Reset test, unknown output bits | at most 0 | 0 | | | CI run, RTL alone |
+| Setup / hold slack of the routed logic, slow and fast corners, 5% derate (ns) | at least 0 | 298.92 / 0.130 | | | CI run, OpenROAD flow |
+| Router violations | at most 0 | 0 | | | CI run, OpenROAD flow |
 
-The power-up transient of tt seed 2 stops with "timestep too small" while the supplies ramp, so the four power-up rows have no value at tt and stand in signoff/pending (design review R22; Design failures, "Ramps from zero that stop"); the figures at tt above are seed 1's. The VIN leakage is mostly the simulator's 1 TOhm shunt on every node. The op amp's own sign-off, `signoff run signoff/opamp.toml` (DRC, LVS, extraction and the loop bench at three corners), ended SIGNOFF PASS in the same CI run: a core of 132.3 by 114.9 um.
+The power-up transient of tt seed 2 stops with "timestep too small" while the supplies ramp, so the four power-up rows have no value at tt and stand in signoff/pending (design review R22; Design failures, "Ramps from zero that stop"); the figures at tt above are seed 1's. The VIN leakage is mostly the simulator's 1 TOhm shunt on every node. The drift row is a stretch row and gates nothing; six of its 20 seeds are above 2 uV/C, because the trim step is only about 75% PTAT (Design failures, "Offset drift above 2 uV/C"), and it stands in signoff/pending. The four planted faults (a light bit in the trim DAC, a start-up pull-up tied off, CMN opening a cycle early in the logic, and a Miller capacitor on the wrong node in the drawn core) were each caught in the same CI run, by the trim DNL row, the start-up row, the logic bench and LVS. The op amp's own sign-off, `signoff run signoff/opamp.toml` (DRC, LVS, extraction and the loop bench at three corners), ended SIGNOFF PASS in the same CI run: a core of 132.3 by 114.9 um.
 
 Linear output range at VDDA = 3.0 V, where the incremental gain leaves 1% of its value at VCM (CI run, swing bench):
 
@@ -61,9 +65,9 @@ Linear output range at VDDA = 3.0 V, where the incremental gain leaves 1% of its
 
 At 0 dB the NMOS-only input switch stops INP about one body-biased VGS below VDDA, and the pair needs INP above VBE plus the tail's saturation, which sets the narrower range.
 
-.ci/run of revision 95f869a took 698 s of wall time on this machine's 8 cores and 82.1 CPU minutes, against 120 for a 2-core machine; earlier runs of this state took 83.8 to 88.6 CPU minutes.
+.ci/run of revision 87eca2d took 832 s of wall time on this machine's 8 cores and 94.4 CPU minutes, against 120 for a 2-core machine. The model bench, the drift bench, the logic benches, the OpenROAD flow and three of the four faults are new since 95f869a, whose run took 82.1 CPU minutes without them.
 
-Rows that are not met, and every part not built yet, stand in signoff/pending with their best figure and reason. Under doc/, Crossing corners records `make crossings` (outside CI), Power-up on a 1 ms supply ramp records `make slow-ramp` (outside CI), Design review keeps the review's cases with the runs that cover them, and Design failures lists the failures met on the way with their causes and fixes. layout/README.md describes the drawn op amp.
+Rows that are not met, and every part not built yet, stand in signoff/pending with their best figure and reason. Under doc/, the Datasheet gives the electrical characteristics over the three corners, Crossing corners records `make crossings` (outside CI), Power-up on a 1 ms supply ramp records `make slow-ramp` (outside CI), the two long records on the model record `make drift` and `make mc-long` (outside CI), Design review keeps the review's cases with the runs that cover them, and Design failures lists the failures met on the way with their causes and fixes. The README under layout/ describes the drawn op amp, and the one under flow/ the logic's flow.
 
 ## Pins
 
@@ -93,7 +97,7 @@ make typ     # the whole amplifier on transistors at 27 C: power-up, calibration
 make test    # the pytest tests and the whole signoff run, then signoff/pending (what .ci/run calls)
 ```
 
-Other targets: `make corners` and `make mc SEEDS=20` run every bench at each corner, without and with mismatch; `make core` draws the op amp, checks its rule margins, runs its own sign-off and then the stability, bandwidth and trim benches on its extracted netlist; `make crossings` runs each block's shortest bench at the eight crossing corners and writes doc/crossings.md; `make slow-ramp` runs the power-up on a 1 ms VDDA ramp at slow_cold and fast_hot; `make datasheet` runs the characterisation benches of benches/datasheet.toml at the three corners and the plot benches at tt, and writes the tables and plots of doc/datasheet.md from them and from the last sign-off run's values; `make logic` runs the reset test, the logic bench and the OpenROAD flow (`make flow` alone); `make model` compiles the Verilog-A model and runs the model bench at the three corners; `make drift` and `make mc-long` run the long records on the model and write doc/drift.md and doc/mc_long.md whether they pass or not.
+Other targets: `make corners` and `make mc SEEDS=20` run every bench at each corner, without and with mismatch; `make core` draws the op amp, checks its rule margins, runs its own sign-off and then the stability, bandwidth and trim benches on its extracted netlist; `make crossings` runs each block's shortest bench at the eight crossing corners and writes doc/crossings.md; `make slow-ramp` runs the power-up on a 1 ms VDDA ramp at slow_cold and fast_hot; `make datasheet` runs the characterisation benches of benches/datasheet.toml at the three corners and the plot benches at tt, and writes the tables and plots of doc/datasheet.md from them and from the last sign-off run's values; `make logic` runs the reset test, the logic bench and the OpenROAD flow (`make flow` alone); `make model` compiles the Verilog-A model and runs the model bench at the three corners; `make drift` and `make mc-long` run the long records on the model and write them under doc/ ("Offset drift on the model, fine temperature sweep" and "Long mismatch record of the calibration on the model") whether they pass or not.
 
 ## Layout of the repository
 

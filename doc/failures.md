@@ -151,4 +151,4 @@ With the start-up pull-up's gate planted on VDDA, the bias never started and the
 
 ## Offset drift above 2 uV/C
 
-The model's drift record (`make drift`, doc/drift.md) gives up to 4.5 uV/C over 20 seeds at tt against the specification's 2 uV/C stretch row. The model fit shows the trim step rising only 0.25 %/K against the 0.33 %/K of a PTAT step, while the untrimmed offsets are close to PTAT, so a seed trimmed by many steps at 27 C leaves a residual that grows with temperature. An operating point of the nominal amplifier at -40, 27 and 100 C (schematic, tt) finds the cause: the trim DAC's unit source (0.5 by 12 um) carries 0.0244, 0.0226 and 0.0214 of the bias cell's 4 by 2 um unit, a fall of 12% over the range, while the tail's ratio to the same unit holds within 0.5%. The two geometries share a gate voltage but not their threshold's temperature dependence. The fix, not made in this revision, is a reference diode for the DAC drawn with the units' own geometry and fed from an NMOS copy of the tail's unit, so that the trim current follows the tail current.
+The model's drift record (`make drift`, "Offset drift on the model, fine temperature sweep") gives up to 4.5 uV/C over 20 seeds at tt against the specification's 2 uV/C stretch row. The model fit shows the trim step rising only 0.25 %/K against the 0.33 %/K of a PTAT step, while the untrimmed offsets are close to PTAT, so a seed trimmed by many steps at 27 C leaves a residual that grows with temperature. An operating point of the nominal amplifier at -40, 27 and 100 C (schematic, tt) finds the cause: the trim DAC's unit source (0.5 by 12 um) carries 0.0244, 0.0226 and 0.0214 of the bias cell's 4 by 2 um unit, a fall of 12% over the range, while the tail's ratio to the same unit holds within 0.5%. The two geometries share a gate voltage but not their threshold's temperature dependence. The fix, not made in this revision, is a reference diode for the DAC drawn with the units' own geometry and fed from an NMOS copy of the tail's unit, so that the trim current follows the tail current.
