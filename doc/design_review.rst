@@ -51,7 +51,7 @@ the other blocks are schematics.
        95f869a, and the same in the CI run of 87eca2d). The stability
        bench now also prints the NMOS gate (NG) against the first-stage
        output, which is the PMOS gate itself. NG follows it at -0.9 dB and
-       -11 degrees at 10 kHz (signoff sim stability, tt), but in the CI run
+       -11 degrees at 10 kHz (the bench's deck at tt, rerun with a print), but in the CI run
        of 87eca2d it lags by 86, 96 and 76 degrees at 100 kHz (-2.9, -3.1
        and -2.6 dB at tt, slow_cold and fast_hot) and by 170 to 177 degrees
        at 1 MHz. So the floating control carries the first-stage output in
