@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Closed-loop response at each gain setting for the datasheet, on the gain bench's seeded DC solutions."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -12,15 +11,10 @@ SWEEP = "ac dec 20 1k 100meg"
 
 
 def main():
-    workdir = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
+    workdir, header, netlist = settled.environment()
     root = Path(__file__).resolve().parent.parent
-    (workdir / ".spiceinit").write_text(settled.spiceinit())
 
-    voltages, draws = settled.settle(header, netlist, root, gain_error.BENCH, workdir)
-    deck, guessed = settled.points_text(header, netlist, root, gain_error.BENCH, voltages)
-    session = settled.Points(deck, guessed, workdir, draws, settled_voltages=voltages)
+    session = settled.open_points(header, netlist, root, gain_error.BENCH, workdir)
     try:
         for index, setting_db in enumerate(gain_error.SETTINGS_DB):
             commands = [SWEEP, "let gain_db = db(v(vout)/v(sig, vcms))", f"wrdata curve{index}.txt gain_db"]

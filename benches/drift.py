@@ -86,15 +86,10 @@ def temperature_card(runs):
 
 def main(mode):
     """`mode` is "drift", "fine" (more block temperatures) or "blocks" (the corner's own temperature only)."""
-    workdir = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    (workdir / ".spiceinit").write_text(settled.spiceinit())
+    workdir, header, netlist = settled.environment()
     osdi = fit.compile_model(workdir)
 
-    voltages, draws = settled.settle(header, netlist, ROOT, gain_error.BENCH, workdir)
-    deck, guessed = settled.points_text(header, netlist, ROOT, gain_error.BENCH, voltages)
-    session = settled.Points(deck, guessed, workdir, draws, settled_voltages=voltages)
+    session = settled.open_points(header, netlist, ROOT, gain_error.BENCH, workdir)
     if mode == "blocks":
         temperatures = (float(os.environ["SIGNOFF_TEMP"]),)
     else:

@@ -2,7 +2,6 @@
 """Gain error at 1 kHz for each of the five settings, one mismatch sample a run."""
 
 import math
-import os
 import re
 import subprocess
 import sys
@@ -48,15 +47,10 @@ def setting(setting_db):
 
 
 def main():
-    workdir = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
+    workdir, header, netlist = settled.environment()
     root = Path(__file__).resolve().parent.parent
-    (workdir / ".spiceinit").write_text(settled.spiceinit())
 
-    voltages, draws = settled.settle(header, netlist, root, BENCH, workdir)
-    deck, guessed = settled.points_text(header, netlist, root, BENCH, voltages)
-    session = settled.Points(deck, guessed, workdir, draws, settled_voltages=voltages)
+    session = settled.open_points(header, netlist, root, BENCH, workdir)
     try:
         for setting_db in SETTINGS_DB:
             output = "\n".join(session.solve(setting(setting_db), COMMANDS))

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Block runs of the corner, the Verilog-A model fitted to them, and its 24 dB bandwidth against the transistors'."""
 
-import os
 import re
 import subprocess
 import sys
@@ -125,15 +124,10 @@ def parameters(blocks):
 
 
 def main():
-    workdir = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    (workdir / ".spiceinit").write_text(settled.spiceinit())
+    workdir, header, netlist = settled.environment()
     osdi = fit.compile_model(workdir)
 
-    voltages, draws = settled.settle(header, netlist, ROOT, BENCH, workdir)
-    deck, guessed = settled.points_text(header, netlist, ROOT, BENCH, voltages)
-    session = settled.Points(deck, guessed, workdir, draws, settled_voltages=voltages)
+    session = settled.open_points(header, netlist, ROOT, BENCH, workdir)
     try:
         blocks = block_runs(session, workdir)
     finally:

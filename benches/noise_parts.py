@@ -8,6 +8,8 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+import settled
+
 RAW = "noise_parts.raw"
 BLOCKS = ("opamp", "ladder", "calsw", "trimdac", "bias")
 SHOWN = 5
@@ -17,17 +19,9 @@ CLOSURE = 0.01
 
 def read_raw(text):
     """{name: value} of an ascii raw file that holds one real point."""
-    lines = text.splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        names = [lines[start + index].split()[1] for index in range(count)]
-        values = [float(line.split()[-1]) for line in lines[lines.index("Values:") + 1:] if line.strip()]
-    except (StopIteration, ValueError, IndexError) as failure:
-        raise RuntimeError(f"unreadable raw file: {failure}") from failure
-    if points != 1 or len(values) != count:
-        raise RuntimeError(f"raw file holds {len(values)} values of {points} points, not one point of {count}")
+    names, points, values = settled.read_raw(text)
+    if points != 1:
+        raise RuntimeError(f"raw file holds {points} points, not one")
     return dict(zip(names, values))
 
 

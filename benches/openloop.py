@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
 """Open-loop DC gain and unity-gain frequency of the op amp, on the stability bench's loop at 0 dB."""
 
-import os
 import subprocess
 import sys
-from pathlib import Path
 
 import measure
 import settled
@@ -21,29 +19,8 @@ SWEEP = "\n".join([
 
 
 def main():
-    workdir = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    (workdir / ".spiceinit").write_text(settled.spiceinit())
-
-    # settled from zero, then the DC solution seeded from the end state
-    raw = "settle.raw"
-    deck = workdir / "settle.sp"
-    deck.write_text(stability.SETTLE.format(header=header, netlist=netlist, settle=settled.SETTLE, raw=raw))
-    output = settled.run_batch(deck, workdir)
-    failure = settled.failure_in(output)
-    if failure is not None or not (workdir / raw).exists():
-        raise RuntimeError(f"settling transient: {failure or 'no raw file'}")
-    seeds = settled.last_point((workdir / raw).read_text())
-    (workdir / raw).unlink()
-
-    lines = [f".nodeset v({node})={value:.9g}" for node, value in sorted(seeds.items())]
-    deck = workdir / "openloop.sp"
-    deck.write_text(stability.DECK.format(header=header, netlist=netlist, seeds="\n".join(lines), ratios=SWEEP))
-    output = settled.run_batch(deck, workdir)
-    failure = settled.failure_in(output)
-    if failure is not None:
-        raise RuntimeError(failure)
+    workdir, header, netlist = settled.environment()
+    stability.loop_run(workdir, header, netlist, "openloop", SWEEP)
 
     frequency, (loop,) = measure.complex_columns(workdir / "openloop.txt", 1)
     a0_db, unity_hz = measure.open_loop(frequency, loop)

@@ -181,8 +181,8 @@ def points_text(header, netlist, root, bench_lines, seed):
     return "\n".join(lines), guessed
 
 
-def last_point(text):
-    """Node voltages at the last point of an ascii raw file, device-internal nodes left out."""
+def read_raw(text):
+    """Names, number of points and the values at the last point of a real ascii raw file."""
     lines = text.splitlines()
     try:
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
@@ -194,7 +194,12 @@ def last_point(text):
         raise RuntimeError(f"unreadable raw file: {failure}") from failure
     if points < 1 or len(values) != count * points:
         raise RuntimeError(f"raw file holds {len(values)} values, not {count} x {points}")
-    last = values[-count:]
+    return names, points, values[-count:]
+
+
+def last_point(text):
+    """Node voltages at the last point of an ascii raw file, device-internal nodes left out."""
+    names, _, last = read_raw(text)
     return {name[2:-1]: value for name, value in zip(names, last)
             if name.startswith("v(") and name.endswith(")") and "#" not in name}
 
@@ -314,6 +319,20 @@ def settle(header, netlist, root, bench_lines, workdir):
     text = settle_from_text(header, netlist, root, bench_lines, start, "settle.raw")
     voltages, output = transient_end(workdir / "settle.sp", text, workdir)
     return voltages, draws(output)
+
+
+def environment():
+    """The run folder, header and netlist that signoff hands a command bench, with the folder's .spiceinit."""
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    (workdir / ".spiceinit").write_text(spiceinit())
+    return workdir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+
+def open_points(header, netlist, root, bench_lines, workdir):
+    """A Points session on the sample settled from its corner's nominal state."""
+    voltages, settled_draws = settle(header, netlist, root, bench_lines, workdir)
+    deck, guessed = points_text(header, netlist, root, bench_lines, voltages)
+    return Points(deck, guessed, workdir, settled_draws, settled_voltages=voltages)
 
 
 def nearest(solved, controls):

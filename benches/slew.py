@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Slew rate at 0 dB into 5 pF and the analog supply current, in normal operation after calibration."""
 
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -50,15 +49,10 @@ def figures(time, vout, supply):
 
 
 def main():
-    workdir = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
+    workdir, header, netlist = settled.environment()
     root = Path(__file__).resolve().parent.parent
-    (workdir / ".spiceinit").write_text(settled.spiceinit())
 
-    voltages, draws = settled.settle(header, netlist, root, BENCH, workdir)
-    deck, guessed = settled.points_text(header, netlist, root, BENCH, voltages)
-    session = settled.Points(deck, guessed, workdir, draws, settled_voltages=voltages)
+    session = settled.open_points(header, netlist, root, BENCH, workdir)
     try:
         output = "\n".join(session.solve(NORMAL_0DB, COMMANDS))
     finally:

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Loop gain at 0 dB into 5 pF, and Rz*gm of both nulling devices."""
 
-import os
 import re
 import subprocess
 import sys
@@ -176,15 +175,13 @@ def ratio_commands(roles):
     ])
 
 
-def main():
-    workdir = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    (workdir / ".spiceinit").write_text(settled.spiceinit())
-    roles = find_roles(subcircuit_devices(Path(netlist).read_text(), "opamp"))
+def loop_run(workdir, header, netlist, name, commands):
+    """Output of the loop deck, with `commands` after its operating point.
 
-    # settled from zero, then the DC solution seeded from the end state; gmin
-    # stepping alone lands on the bias cell's zero-current state at slow_cold
+    The loop is settled from zero first, and the DC solution is seeded from
+    the end state; gmin stepping alone lands on the bias cell's zero-current
+    state at slow_cold.
+    """
     raw = "settle.raw"
     deck = workdir / "settle.sp"
     deck.write_text(SETTLE.format(header=header, netlist=netlist, settle=settled.SETTLE, raw=raw))
@@ -196,13 +193,19 @@ def main():
     (workdir / raw).unlink()
 
     lines = [f".nodeset v({node})={value:.9g}" for node, value in sorted(seeds.items())]
-    deck = workdir / "stability.sp"
-    deck.write_text(DECK.format(header=header, netlist=netlist, seeds="\n".join(lines),
-                                ratios=ratio_commands(roles)))
+    deck = workdir / f"{name}.sp"
+    deck.write_text(DECK.format(header=header, netlist=netlist, seeds="\n".join(lines), ratios=commands))
     output = settled.run_batch(deck, workdir)
     failure = settled.failure_in(output)
     if failure is not None:
         raise RuntimeError(failure)
+    return output
+
+
+def main():
+    workdir, header, netlist = settled.environment()
+    roles = find_roles(subcircuit_devices(Path(netlist).read_text(), "opamp"))
+    output = loop_run(workdir, header, netlist, "stability", ratio_commands(roles))
     printed = [line.strip() for line in output.splitlines() if FIGURE.match(line.strip())]
     names = {FIGURE.match(line).group(1) for line in printed}
     missing = {"rzgm_p", "rzgm_n", "a0_db", "ugf_mhz", "pm_deg", "ngate_db_100khz", "ngate_deg_100khz",

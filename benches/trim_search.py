@@ -2,7 +2,6 @@
 """Trim search replayed on DC operating points, one mismatch sample a run."""
 
 import math
-import os
 import re
 import subprocess
 import sys
@@ -205,16 +204,11 @@ def calibrate(sample):
 
 
 def main():
-    workdir = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
+    workdir, header, netlist = settled.environment()
     root = Path(__file__).resolve().parent.parent
-    (workdir / ".spiceinit").write_text(settled.spiceinit())
     bench = ["VSIG SIG VCMS dc 0 ac 1", "RIN SIG VIN 1k"]
 
-    voltages, draws = settled.settle(header, netlist, root, bench, workdir)
-    deck, guessed = settled.points_text(header, netlist, root, bench, voltages)
-    session = settled.Points(deck, guessed, workdir, draws, settled_voltages=voltages)
+    session = settled.open_points(header, netlist, root, bench, workdir)
     try:
         result = calibrate(Sample(session))
     finally:

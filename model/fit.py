@@ -263,26 +263,19 @@ def model_bandwidth(parameters, folder, osdi, header=None):
     return bandwidth(frequency, gain_db), float(gain_db[0])
 
 
-def calibrate_and_drift(parameters, temperatures, folder, osdi, header, tnom=27.0):
-    """The model's seven-decision search at tnom, then its input offset at each temperature.
+def search_lines():
+    """Control lines of the seven-decision search on the model gtm, which leave the code in `code`.
 
-    The search runs at unity gain with the centring cell on, as the logic
-    runs it, and clears a bit when VOUT ends above VCM. Returns the final
-    code and the input-referred offsets at `temperatures`.
+    A bit is cleared when VOUT ends above VCM. altermod takes effect without a
+    reset, so options such as the temperature hold through the search.
     """
-    card = {**parameters, "gain": "{gain}", "centre": "{centre}", "code": "{code}"}
-    lines = [f".param code={MID_CODE} gain=0 centre=1"] + circuit(card)
-    lines += [
-        ".control",
-        "pre_osdi OSDI",
-        f"option temp={tnom}",
+    return [
+        "setplot const",
         "let code = 0",
         f"let bit = {MID_CODE}",
         "while bit >= 1",
         "  let trial = code + bit",
-        "  alterparam code=$&trial",
-        "  reset",
-        f"  option temp={tnom}",
+        "  altermod gtm code=$&trial",
         "  op",
         "  let out = v(vout) - v(vcm)",
         '  set out = "$&out"',
@@ -295,11 +288,27 @@ def calibrate_and_drift(parameters, temperatures, folder, osdi, header, tnom=27.
         "  end",
         "  let bit = floor(bit / 2)",
         "end",
+    ]
+
+
+def calibrate_and_drift(parameters, temperatures, folder, osdi, header, tnom=27.0):
+    """The model's seven-decision search at tnom, then its input offset at each temperature.
+
+    The search runs at unity gain with the centring cell on, as the logic
+    runs it. Returns the final code and the input-referred offsets at
+    `temperatures`.
+    """
+    lines = circuit({**parameters, "gain": 0, "centre": 1, "code": MID_CODE})
+    lines += [
+        ".control",
+        "pre_osdi OSDI",
+        f"option temp={tnom}",
+        *search_lines(),
         'echo "code = $&code"',
-        "alterparam code=$&code",
-        "alterparam gain=4",
-        "alterparam centre=0",
-        "reset",
+        # altermod takes one parameter a command
+        "altermod gtm code=$&code",
+        "altermod gtm gain=4",
+        "altermod gtm centre=0",
     ]
     for index, temperature in enumerate(temperatures):
         lines += [
@@ -346,23 +355,7 @@ def calibrate_many(samples, folder, osdi, header, name="record"):
             f"altermod gtm lsb={lsb:.9g}",
             "altermod gtm gain=0",
             "altermod gtm centre=1",
-            "let code = 0",
-            f"let bit = {MID_CODE}",
-            "while bit >= 1",
-            "  let trial = code + bit",
-            "  altermod gtm code=$&trial",
-            "  op",
-            "  let out = v(vout) - v(vcm)",
-            '  set out = "$&out"',
-            "  setplot const",
-            "  if abs($out) > 0.5",
-            '    echo "error: the model settled at a rail during the search"',
-            "  end",
-            "  if $out < 0",
-            "    let code = trial",
-            "  end",
-            "  let bit = floor(bit / 2)",
-            "end",
+            *search_lines(),
             "altermod gtm code=$&code",
             "altermod gtm gain=4",
             "altermod gtm centre=0",
