@@ -152,3 +152,15 @@ With the start-up pull-up's gate planted on VDDA, the bias never started and the
 ## Offset drift above 2 uV/C
 
 The model's drift record (`make drift`, "Offset drift on the model, fine temperature sweep") gives up to 4.5 uV/C over 20 seeds at tt against the specification's 2 uV/C stretch row. The model fit shows the trim step rising only 0.25 %/K against the 0.33 %/K of a PTAT step, while the untrimmed offsets are close to PTAT, so a seed trimmed by many steps at 27 C leaves a residual that grows with temperature. An operating point of the nominal amplifier at -40, 27 and 100 C (schematic, tt) finds the cause: the trim DAC's unit source (0.5 by 12 um) carries 0.0244, 0.0226 and 0.0214 of the bias cell's 4 by 2 um unit, a fall of 12% over the range, while the tail's ratio to the same unit holds within 0.5%. The two geometries share a gate voltage but not their threshold's temperature dependence. The fix, not made in this revision, is a reference diode for the DAC drawn with the units' own geometry and fed from an NMOS copy of the tail's unit, so that the trim current follows the tail current.
+
+## Model record: a deck that timed out
+
+The first `make mc-long` ran 2000 model calibrations a corner in one ngspice deck and stopped at the run's 600 s time-out at tt: every `op` leaves a plot, and the search slowed as they piled up (200 samples took 12 s, 2000 did not end in 600 s). Each sample now ends with `destroy all`, and 800 samples take 28 s, in proportion.
+
+## Drift blocks: a point that did not converge at slow_cold
+
+In the same record, seed 8 at slow_cold stopped at its code-0 point: the DC solution from the mid-code state did not converge in one step at -40 C. When a code's point fails, the bench now solves the code halfway from mid-code first and then the code again from that state. All 20 seeds at slow_cold then run (`signoff sim benches/longruns.toml mc_blocks`, 8 seeds, and the next `make mc-long`).
+
+## CI: a test case that was never committed
+
+The first CI run of this revision stopped in pytest after 27 s: the noise split's test case was named noise_parts.raw, which the ignore list keeps out of git, so the clean clone had no such file. It is now tests/cases/noise_parts_raw.txt.

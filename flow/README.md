@@ -30,4 +30,4 @@ The die is 141.12 um square with a 100.8 um core 20.16 um inside it, so the stoc
 
 Everything goes into the work folder, which is $SIGNOFF_DIR under signoff and build/flow otherwise. flow.log holds the flow's output, and the flow's own logs/, reports/ and results/ folders are under ihp-sg13g2/calctl/base. The timing session's log is logs/ihp-sg13g2/calctl/base/7_slack.log. No GDS is written.
 
-In the last run (`signoff sim signoff/gridtrim.toml flow --corner tt`, two cores) the block had 291 cells besides the fillers, 43 of them registers. The worst setup slack was 298.92 ns at the slow corner, on the cmn output, which leaves its register on the falling edge. The worst hold slack was 0.130 ns at the fast corner, on trim[6], whose output comes back to its own input, and the router ended with no violations.
+In the flow bench of the CI run of revision 87eca2d, and in an earlier `signoff sim signoff/gridtrim.toml flow --corner tt` on two cores with the same figures, the block had 291 cells besides the fillers, 43 of them registers. The worst setup slack was 298.92 ns at the slow corner, on the cmn output, which leaves its register on the falling edge. The worst hold slack was 0.130 ns at the fast corner, on trim[6], whose output comes back to its own input, and the router ended with no violations.
