@@ -20,7 +20,7 @@ gridtrim-pga is a closed-loop programmable-gain amplifier on IHP SG13G2. It sits
 
 ## Results
 
-The table gives the worst figure of each row over the runs named beside it, with the sample counts of the locked rows. "CI run" is the whole `signoff run signoff/gridtrim.toml` that `make test` made inside .ci/run on a clean clone of revision 87eca2d (and of 95f869a, 43c8d1d, 0aa5999 and 41b90c8 before it, with the same figures on the rows they shared); it ended SIGNOFF OPEN. In every run the op amp is the netlist extracted from its drawn core (build/gds/opamp.gds, drawn by layout/opamp.py), and the other blocks are schematics with estimated wire loads.
+The table gives the worst figure of each row over the runs named beside it, with the sample counts of the locked rows. "CI run" is the whole `signoff run signoff/gridtrim.toml` that `make test` made inside .ci/run on a clean clone of revision 87eca2d (and of d16e377 after it, and of 95f869a, 43c8d1d, 0aa5999 and 41b90c8 before it, with the same figures on the rows they shared); it ended SIGNOFF OPEN. In every run the op amp is the netlist extracted from its drawn core (build/gds/opamp.gds, drawn by layout/opamp.py), and the other blocks are schematics with estimated wire loads.
 
 | Row | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
@@ -65,7 +65,7 @@ Linear output range at VDDA = 3.0 V, where the incremental gain leaves 1% of its
 
 At 0 dB the NMOS-only input switch stops INP about one body-biased VGS below VDDA, and the pair needs INP above VBE plus the tail's saturation, which sets the narrower range.
 
-.ci/run of revision 87eca2d took 832 s of wall time on this machine's 8 cores and 94.4 CPU minutes, against 120 for a 2-core machine. The model bench, the drift bench, the logic benches, the OpenROAD flow and three of the four faults are new since 95f869a, whose run took 82.1 CPU minutes without them.
+.ci/run of revision 87eca2d took 832 s of wall time on this machine's 8 cores and 94.4 CPU minutes, against 120 for a 2-core machine, and that of d16e377, whose benches share more of their code, 866 s and 96.2 CPU minutes with the same table. The model bench, the drift bench, the logic benches, the OpenROAD flow and three of the four faults are new since 95f869a, whose run took 82.1 CPU minutes without them.
 
 Rows that are not met, and every part not built yet, stand in signoff/pending with their best figure and reason. Under doc/, the Datasheet gives the electrical characteristics over the three corners, Crossing corners records `make crossings` (outside CI), Power-up on a 1 ms supply ramp records `make slow-ramp` (outside CI), the two long records on the model record `make drift` and `make mc-long` (outside CI), Design review keeps the review's cases with the runs that cover them, and Design failures lists the failures met on the way with their causes and fixes. The README under layout/ describes the drawn op amp, and the one under flow/ the logic's flow.
 
