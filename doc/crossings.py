@@ -25,6 +25,10 @@ BENCHES = [
 ]
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
+# ngspice's words for an analysis that ended early; a control script runs on
+# after such a stop and prints figures from the truncated plot
+STOPPED = ("timestep too small", "simulation(s) aborted", "simulation interrupted")
+
 INTRO = """# Crossing corners
 
 This file is written by doc/crossings.py from the runs of `make crossings`
@@ -35,8 +39,9 @@ crossings that the specification's ranges allow, beside the three locked
 corners of the sign-off run. Where a bench prints a figure more than once
 (the start-up time for the 1 us and 1 ms ramps, the gain error of each
 setting), every value is listed. A bench that stopped is marked "failed"
-with the first line of its reason, and the stress bench runs at 3.0 V and
-3.6 V at each corner.
+with the first line of its reason, and so is every run whose log shows an
+analysis that stopped before its end, whatever figures it printed after
+the stop. The stress bench runs at 3.0 V and 3.6 V at each corner.
 
 | Corner | Process | VDDA | Temperature | Resistors, capacitors, HBT |
 |---|---|---|---|---|
@@ -103,15 +108,26 @@ def table(bench, names):
             text = run_log(folder)
             found = figures(text) if text is not None else {}
             cells = [cell(found.get(name)) for name in names]
-            if all(value == "missing" for value in cells):
+            if text is None or stopped(text) or all(value == "missing" for value in cells):
                 cells = [f"failed: {reason(text)}"] + [""] * (len(names) - 1)
             lines.append(f"| {label} | " + " | ".join(cells) + " |")
     return lines + [""]
 
 
+def stopped(text):
+    """The first line of a run's log that shows an analysis stopped before its end, or None."""
+    for line in text.splitlines():
+        if any(word in line.lower() for word in STOPPED):
+            return line.strip()
+    return None
+
+
 def reason(text):
     if text is None:
         return "no log"
+    line = stopped(text)
+    if line is not None:
+        return line[:120].replace("|", "/")
     for line in text.splitlines():
         lowered = line.lower()
         if "error" in lowered or "failed" in lowered or "too small" in lowered:

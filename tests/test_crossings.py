@@ -51,3 +51,23 @@ def test_without_runs_it_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(crossings, "RUNS", tmp_path / "absent")
     with pytest.raises(SystemExit):
         crossings.main()
+
+
+def test_a_stopped_run_fails_whatever_it_printed(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "RUNS", tmp_path)
+    run = tmp_path / "stress" / "ff_3v6_cold_vdd_3.6"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text((ROOT / "tests" / "cases" / "stress_stopped.log").read_text())
+    whole = tmp_path / "stress" / "ff_3v6_cold_vdd_3.0"
+    whole.mkdir(parents=True)
+    (whole / "run.log").write_text("vce_max_v = 1.27\nvbe_reverse_v = 1.18\npolarity_v = 0.8\n")
+    lines = crossings.table("stress", ["vce_max_v", "vbe_reverse_v", "polarity_v"])
+    row = next(line for line in lines if line.startswith("| ff_3v6_cold, 3.6 V |"))
+    assert row.startswith("| ff_3v6_cold, 3.6 V | failed: doAnalyses: TRAN:  Timestep too small")
+    assert "0.4193" not in row and "1.081" not in row
+    assert "| ff_3v6_cold, 3.0 V | 1.27 | 1.18 | 0.8 |" in lines
+
+
+def test_stopped_finds_the_stop_and_passes_a_whole_run():
+    assert crossings.stopped("pm_deg = 66.9\ntran simulation(s) aborted\n") == "tran simulation(s) aborted"
+    assert crossings.stopped("start_us = 2.7\nstart_us = 0\n") is None
