@@ -1,11 +1,12 @@
 * gridtrim-pga power-up sequence: ramps, reset, calibration, READY, a 24 dB step
-* Supplies ramp in 10 us and RST_N rises 5 us after both are valid. The step
-* of 50 mV comes at 175 us, well after READY (about 150 us).
+* Supplies ramp in 10 us and RST_N rises 5 us after both are valid. VCM comes
+* from a stage on the same supply, so it ramps with VDDA, and VIN with it. The
+* step of 50 mV comes at 175 us, well after READY (about 150 us).
 .param tramp=10u trst=15u tstep=175u vstep=50m
 
 VDDA VDDA 0 pwl(0 0 {tramp} {vdd})
 VDDD VDDD 0 pwl(0 0 {tramp} {vddd})
-VCMS VCMS 0 1.5
+VCMS VCMS 0 pwl(0 0 {tramp} 1.5)
 RCM VCMS VCM 10
 VSIG SIG VCMS pwl(0 0 {tstep} 0 {tstep+2n} {vstep})
 RIN SIG VIN 1k

@@ -2,12 +2,13 @@
 * The logic supply is up in 10 us and RST_N follows it, so calibration starts
 * as soon as BIAS_OK rises on the way up. BIAS_OK needs VDDA above about
 * 2.8 V, so READY comes near 1.07 ms with the amplifier's full headroom.
+* VCM comes from a stage on the same supply and ramps with VDDA.
 .include spice/pga_analog.spice
 .include spice/gridtrim.spice
 
 VDDA VDDA 0 pwl(0 0 1m {vdd})
 VDDD VDDD 0 pwl(0 0 10u {vddd})
-VCMS VCMS 0 1.5
+VCMS VCMS 0 pwl(0 0 1m 1.5)
 RCM VCMS VCM 10
 VSIG SIG VCMS pwl(0 0 1.3m 0 1.30002m 50m)
 RIN SIG VIN 1k

@@ -3,20 +3,27 @@
 .include spice/gridtrim.spice
 
 * VDDA ramps first and VDDD follows at 20 us, so the shifters' keepers hold
-* every switch while the logic is unpowered. VIN sits 1 V above VCM then, so a
-* half-open switch shows as current from VIN.
+* every switch while the logic is unpowered. VCM and VIN's source ramp with
+* VDDA, as they come from stages on the same supply. VIN sits 1 V above VCM
+* once up, so a half-open switch shows as current from VIN.
 VDDA VDDA 0 pwl(0 0 10u {vdd})
 VDDD VDDD 0 pwl(0 0 20u 0 25u {vddd})
-VCMS VCMS 0 1.5
+VCMS VCMS 0 pwl(0 0 10u 1.5)
 RCM VCMS VCM 10
-VSIG SIG 0 pwl(0 2.5 25u 2.5 25.1u 1.5 180u 1.5 180.1u {vdd} 195u {vdd} 195.1u 0
+VSIG SIG 0 pwl(0 0 10u 2.5 25u 2.5 25.1u 1.5 180u 1.5 180.1u {vdd} 195u {vdd} 195.1u 0
 + 225u 0 225.1u {vdd} 240u {vdd} 240.1u 1.55)
 RIN SIG VIN 1k
 CL VOUT 0 5p
 
 VCLKS CLKS 0 pulse(0 {vddd} 25.5u 2n 2n 498n 1u)
 RCLK CLKS CLK 100
-VRSTS RSTS 0 pwl(0 0 30u 0 30.002u {vddd})
+* RST_N opens with a falling edge, so the logic's asynchronous reset holds
+* its outputs at their reset levels from time zero, as flip-flops held in
+* reset do while VDDD comes up. Without the edge the co-simulated logic kept
+* its unknown start, all zeros, until the first clock edge at 25.5 us, and
+* the shifters followed those zeros as VDDD rose: the loop opened with INN
+* on no switch.
+VRSTS RSTS 0 pwl(0 {vddd} 2n 0 30u 0 30.002u {vddd})
 RRST RSTS RST_N 100
 * 24 dB, 0 dB from 210 us, 24 dB from 240 us and 0 dB again at 255 us
 VG2S G2S 0 pwl(0 {vddd} 210u {vddd} 210.002u 0 240u 0 240.002u {vddd} 255u {vddd} 255.002u 0)
