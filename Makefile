@@ -12,7 +12,7 @@ LOGIC := build/rtl/calctl.vvp
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 CORE_GDS := build/gds/opamp.gds
 
-.PHONY: typ corners mc test rtl logic model drift mc-long slow-ramp crossings datasheet clean gds core rules layout-picture
+.PHONY: typ corners mc test rtl logic model drift mc-long slow-ramp settle-zero crossings datasheet clean gds core rules layout-picture
 
 # whole amplifier on transistors at 27 C: power-up, calibration, 24 dB step
 typ: $(LOGIC)
@@ -40,6 +40,12 @@ slow-ramp: $(LOGIC)
 	  signoff sim benches/slowramp.toml slowramp --corner $$corner --samples 0 \
 	    --out build/slowramp/$$corner || exit 1; \
 	done
+
+# the reset state settled from zero on a 1 us ramp, 20 mismatch samples a
+# corner (outside CI); a run that stops is listed by signoff sim as failed
+settle-zero: $(LOGIC)
+	-signoff sim benches/longruns.toml settle_zero --corner tt,slow_cold,fast_hot --samples $(SEEDS) \
+	  --out build/settle_zero
 
 # each block's shortest bench once at the crossing corners (outside CI); a run
 # that stops is recorded as failed, so the record is written in any case
