@@ -25,4 +25,11 @@ XMPK OUTB IN KEEP VDDA sg13_hv_pmos w=0.3u l=10u
 * OUTB high pulls OUT low. It carries no static current in either state.
 XMNK OUT OUTB VSS VSS sg13_hv_nmos w=1u l=1u
 
+* each output held toward its reset rail on fast supply ramps
+* The PMOS switch gates on OUT sit over wells at VDDA and lift it with the
+* ramp: on a 1 us ramp a 4u by 0.5u gate took OUT above OUTB before any
+* device conducted. About 50 fF a side outweighs that gate.
+XCD OUT VSS cap_cmim w=6u l=6u
+XCU OUTB VDDA cap_cmim w=6u l=6u
+
 .ends lsup
