@@ -2,10 +2,11 @@
 .param t0=0 t1=0 t2=0 t3=0 t4=0 t5=0 t6=1 tap0=0 tap1=0 tap2=0 tap3=0 tap4=0
 .param cal=0 fb=0 cmn=0 latch=0
 
-* the ramps serve only a transient that settles the circuit from zero
+* The ramps serve only a transient that settles the circuit from zero. VCM
+* comes from a stage on the same supply, so it rises with VDDA.
 VDDA VDDA 0 dc {vdd} pwl(0 0 1u {vdd})
 VDDD VDDD 0 dc {vddd} pwl(0 0 1u {vddd})
-VCMS VCMS 0 1.5
+VCMS VCMS 0 dc 1.5 pwl(0 0 1u 1.5)
 RCM VCMS VCM 10
 CL VOUT 0 5p
 

@@ -1,7 +1,5 @@
 """A mismatch sample settled once, then solved at further points as seeded operating points."""
 
-import fcntl
-import hashlib
 import os
 import re
 import subprocess
@@ -19,22 +17,13 @@ RESET_STATE = {**{name: 0 for name in CONTROLS}, "t6": 1, "cal": 1, "fb": 1}
 # come near its operating point, which the first seeded solution then refines.
 SETTLE = "tran 100n 10u 9.8u 100n uic"
 
-# A mismatch sample starts from the nominal state of its corner, every node
-# held at its nominal level for the initial solution and then released; a ramp
-# from zero stopped with "timestep too small" on about one sample in ten
-# (Design failures, "Ramps from zero that stop"). The nominal state is a DC
-# solution at full supply from the fixture's starting guesses, followed by the
-# same 10 us transient. It is kept under build/settled, named by a hash of all
-# that it depends on, so the samples of a corner share it. Where Newton's
-# method and its stepping fail, ngspice's transient fallback may give the
-# starting point, since the 10 us transient follows; the state must still
-# show the bias running and BIAS_OK high.
+# Each sample settles on its own draw inside its own run folder: a DC solution
+# at full supply from the fixture's starting guesses, then the same 10 us in
+# the reset state. Nothing is kept between runs. A ramp from zero stopped with
+# "timestep too small" on about one sample in ten (Design failures, "Ramps
+# from zero that stop"), so the supplies start at their full level.
 SETTLE_SAMPLE = "tran 100n 10u 9.8u 100n"
-NOMINAL_CACHE = "build/settled"
 FIXTURE = "benches/fixture.spice"
-NOMINAL_FAILURE_WORDS = ("error", "aborted", "no convergence", "timestep too small")
-MISMATCH_SECTION = re.compile(r"^(\.lib\s+\S+\s+\S+?)_mismatch[ \t]*$", re.IGNORECASE | re.MULTILINE)
-SEED_OPTION = re.compile(r"\bseed\s*=\s*\S+", re.IGNORECASE)
 
 # Drawn sizes of a few devices outside the drawn core, printed by both
 # processes: equal values show that both solved the same mismatch draw.
@@ -108,13 +97,13 @@ def starting_guesses(root):
     return guesses
 
 
-def full_supply_text(title, header, netlist, root, bench_lines, start_lines, raw, probes=()):
-    """The reset state at full supply from `start_lines` (nodesets or initial conditions), then 10 us."""
-    lines = [f"* {title}"]
+def settle_text(header, netlist, root, bench_lines, raw, probes=DRAW_PROBES):
+    """The sample in its reset state at full supply: a DC solution from the fixture's guesses, then 10 us."""
+    lines = ["* settling transient of the sample"]
     lines += [".param " + " ".join(f"{name}={value}" for name, value in RESET_STATE.items())]
     lines += circuit_lines(header, netlist, root, bench_lines)
     lines += ["VDDA VDDA 0 {vdd}", "VDDD VDDD 0 {vddd}"]
-    lines += start_lines(lines)
+    lines += starting_guesses(root)
     lines += [
         ".option method=gear",
         ".control",
@@ -129,12 +118,6 @@ def full_supply_text(title, header, netlist, root, bench_lines, start_lines, raw
         "",
     ]
     return "\n".join(lines)
-
-
-def nominal_text(header, netlist, root, bench_lines, raw):
-    """The reset state at full supply: a DC solution from the fixture's guesses, then a 10 us transient."""
-    return full_supply_text("nominal state of the corner", header, netlist, root, bench_lines,
-                            lambda lines: starting_guesses(root), raw)
 
 
 def draw_commands(probes=DRAW_PROBES):
@@ -223,35 +206,6 @@ def run_batch(deck, workdir, timeout=900):
     return output
 
 
-def nominal_header(text):
-    """The header with each mismatch section of the kit swapped for the nominal one of the same corner.
-
-    Comments and the seed go too, so that every sample of a corner gives the same text.
-    """
-    lines = [line for line in MISMATCH_SECTION.sub(r"\1", text).splitlines() if not line.startswith("*")]
-    return "\n".join(SEED_OPTION.sub("", line) for line in lines) + "\n"
-
-
-def source_nodes(lines):
-    """Nodes tied to a voltage source in `lines`, in lower case; no initial condition may hold them."""
-    nodes = set()
-    for line in lines:
-        words = line.split()
-        if words and words[0][0] in "vV" and len(words) >= 3:
-            nodes.update(word.lower() for word in words[1:3])
-    return nodes - {"0"}
-
-
-def settle_from_text(header, netlist, root, bench_lines, start, raw):
-    """Transient of the sample at full supply, started from the node voltages `start`."""
-    def initial_conditions(lines):
-        held = source_nodes(lines)
-        return [f".ic v({node})={value:.9g}" for node, value in sorted(start.items()) if node not in held]
-
-    return full_supply_text("settling transient from the nominal state of the corner", header, netlist, root,
-                            bench_lines, initial_conditions, raw, DRAW_PROBES)
-
-
 def transient_end(deck, text, workdir, words=FAILURE_WORDS):
     """Last point of the transient deck `text`, and the deck's output."""
     raw = workdir / "settle.raw"
@@ -267,57 +221,18 @@ def transient_end(deck, text, workdir, words=FAILURE_WORDS):
     return voltages, output
 
 
-def nominal_state(header, netlist, deck_text, workdir, depends=(), check=None):
-    """Node voltages at the end of the transient `deck_text(header)` on the nominal models of the corner.
-
-    The result is kept under build/settled, named by a hash of the nominal
-    header, the netlist, the deck and the files in `depends`, and a lock lets
-    the samples of a corner wait for the first of them rather than repeat it.
-    """
-    header_text = nominal_header(Path(header).read_text())
-    key = hashlib.sha256()
-    # the deck names this sample's netlist file, whose text is hashed instead
-    parts = [header_text, Path(netlist).read_text(), deck_text("HEADER").replace(str(netlist), "NETLIST")]
-    parts += [Path(path).read_text() for path in depends]
-    for part in parts:
-        key.update(part.encode() + b"\0")
-    cache = Path(__file__).resolve().parent.parent / NOMINAL_CACHE
-    cache.mkdir(parents=True, exist_ok=True)
-    stored = cache / f"{key.hexdigest()}.txt"
-    with open(cache / f"{key.hexdigest()}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not stored.exists():
-            place = Path(workdir) / "nominal"
-            place.mkdir(exist_ok=True)
-            (place / ".spiceinit").write_text(spiceinit())
-            (place / "header.spice").write_text(header_text)
-            voltages, _ = transient_end(place / "settle.sp", deck_text(place / "header.spice"), place,
-                                        NOMINAL_FAILURE_WORDS)
-            if check is not None:
-                check(voltages)
-            partial = stored.with_suffix(".part")
-            partial.write_text("".join(f"{node} {value!r}\n" for node, value in sorted(voltages.items())))
-            partial.replace(stored)
-    try:
-        return {line.split()[0]: float(line.split()[1]) for line in stored.read_text().splitlines()}
-    except (IndexError, ValueError) as failure:
-        raise RuntimeError(f"unreadable nominal state {stored}: {failure}") from failure
-
-
 def running(voltages):
     """Fails unless the bias runs (NB above 0.4 V) and BIAS_OK is high at the logic's side."""
     if voltages.get("xdut.nb", 0.0) < 0.4 or voltages.get("bias_ok", 0.0) < 0.6:
-        raise RuntimeError(f"nominal state without a running bias: NB {voltages.get('xdut.nb')}, "
+        raise RuntimeError(f"settled without a running bias: NB {voltages.get('xdut.nb')}, "
                            f"BIAS_OK {voltages.get('bias_ok')}")
 
 
 def settle(header, netlist, root, bench_lines, workdir):
-    """Node voltages of the sample in its reset state, settled from its corner's nominal state."""
-    start = nominal_state(header, netlist,
-                          lambda nominal: nominal_text(nominal, netlist, root, bench_lines, "settle.raw"),
-                          workdir, [Path(root) / "spice/pga_analog.spice", Path(root) / FIXTURE], running)
-    text = settle_from_text(header, netlist, root, bench_lines, start, "settle.raw")
-    voltages, output = transient_end(workdir / "settle.sp", text, workdir)
+    """Node voltages of the sample in its reset state and its probed sizes, settled in `workdir`."""
+    text = settle_text(header, netlist, root, bench_lines, "settle.raw")
+    voltages, output = transient_end(Path(workdir) / "settle.sp", text, Path(workdir))
+    running(voltages)
     return voltages, draws(output)
 
 
@@ -329,7 +244,7 @@ def environment():
 
 
 def open_points(header, netlist, root, bench_lines, workdir):
-    """A Points session on the sample settled from its corner's nominal state."""
+    """A Points session on the sample, settled first in its own run folder."""
     voltages, settled_draws = settle(header, netlist, root, bench_lines, workdir)
     deck, guessed = points_text(header, netlist, root, bench_lines, voltages)
     return Points(deck, guessed, workdir, settled_draws, settled_voltages=voltages)

@@ -86,7 +86,7 @@ SETTLE = """* settling transient of the loop bench
 .include {header}
 .include {netlist}
 VDDA VDDA 0 pwl(0 0 1u {{vdd}})
-VCMS VCMS 0 1.5
+VCMS VCMS 0 pwl(0 0 1u 1.5)
 RCM VCMS VCM 10
 RIN VCMS VIN 1k
 CL VOUT 0 5p

@@ -143,42 +143,6 @@ def test_nearest_takes_the_latest_on_a_tie():
     assert settled.nearest([], {"t0": 1}) is None
 
 
-def test_nominal_header_drops_mismatch_seed_and_comments():
-    header = ("* tt sample 2\n"
-              ".lib /kit/cornerMOShv.lib mos_ss_mismatch\n"
-              ".lib /kit/cornerHBT.lib hbt_wcs_mismatch\n"
-              ".lib /kit/cornerDIO.lib dio_tt\n"
-              ".option seed=2 reltol=1e-4\n"
-              ".temp -40\n")
-    nominal = settled.nominal_header(header)
-    assert ".lib /kit/cornerMOShv.lib mos_ss\n" in nominal
-    assert ".lib /kit/cornerHBT.lib hbt_wcs\n" in nominal
-    assert ".lib /kit/cornerDIO.lib dio_tt\n" in nominal
-    assert "mismatch" not in nominal and "seed" not in nominal and "sample" not in nominal
-    assert "reltol=1e-4" in nominal and ".temp -40" in nominal
-    # two samples of one corner give the same text, so they share one nominal state
-    assert settled.nominal_header(header.replace("seed=2", "seed=17").replace("sample 2", "sample 17")) == nominal
-
-
-def test_nominal_header_keeps_a_nominal_section_named_like_mismatch():
-    # only the section name's ending counts, not a path that holds the word
-    header = ".lib /kit/mismatch_models/cornerRES.lib res_typ\n"
-    assert settled.nominal_header(header) == header
-
-
-def test_source_nodes_are_both_ends_of_each_voltage_source():
-    lines = ["VDDA VDDA 0 {vdd}", "VSIG SIG VCMS dc 0 ac 1", "RIN SIG VIN 1k", "XDUT VIN VCM VOUT pga", "* VX a b"]
-    assert settled.source_nodes(lines) == {"vdda", "sig", "vcms"}
-
-
-def test_settle_from_holds_no_source_node():
-    start = {"vdda": 3.3, "vout": 1.5, "xdut.nb": 0.7, "t6": 1.2}
-    text = settled.settle_from_text("h.spice", "n.spice", "/root", ["VSIG SIG VCMS dc 0"], start, "s.raw")
-    assert ".ic v(vout)=1.5" in text and ".ic v(xdut.nb)=0.7" in text
-    assert ".ic v(vdda)" not in text and ".ic v(t6)" not in text
-    assert " uic" not in text
-
-
 def test_starting_guesses_come_from_the_fixture():
     guesses = settled.starting_guesses(ROOT)
     assert guesses and all(line.startswith((".nodeset", ".option gmin")) for line in guesses)
@@ -190,10 +154,66 @@ def test_starting_guesses_without_a_fixture_fail(tmp_path):
         settled.starting_guesses(tmp_path)
 
 
-def test_nominal_text_starts_from_a_dc_solution_at_full_supply():
-    text = settled.nominal_text("h.spice", "n.spice", ROOT, ["VSIG SIG VCMS dc 0"], "s.raw")
-    assert "VDDA VDDA 0 {vdd}" in text and "pwl" not in text and " uic" not in text
-    assert ".nodeset v(xdut.xbias.a)" in text
+def test_settle_text_starts_from_a_dc_solution_on_the_own_header():
+    text = settled.settle_text("run/header.spice", "run/cells.spice", ROOT, ["VSIG SIG VCMS dc 0"], "s.raw")
+    lines = text.splitlines()
+    assert ".include run/header.spice" in lines and ".include run/cells.spice" in lines
+    assert "VDDA VDDA 0 {vdd}" in lines and "pwl" not in text
+    assert " uic" not in text and ".ic " not in text
+    assert any(line.startswith(".nodeset v(xdut.xbias.a)") for line in lines)
+    assert settled.SETTLE_SAMPLE in lines and "write s.raw" in lines
+    assert sum(line.startswith("let draw") for line in lines) == len(settled.DRAW_PROBES)
+
+
+def test_settle_text_without_a_fixture_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="fixture"):
+        settled.settle_text("h.spice", "n.spice", tmp_path, [], "s.raw")
+
+
+# a divider settled by a DC solution and a short transient
+DIVIDER = """* divider
+V1 a 0 1
+R1 a b 1k
+R2 b 0 3k
+C1 b 0 1n
+.control
+tran 1u 5u 4u 1u
+set filetype=ascii
+write {raw}
+.endc
+.end
+"""
+
+
+def test_transient_end_known_answer(tmp_path):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    voltages, _ = settled.transient_end(tmp_path / "settle.sp", DIVIDER.format(raw="settle.raw"), tmp_path)
+    assert voltages == {"a": pytest.approx(1.0), "b": pytest.approx(0.75)}
+    assert not (tmp_path / "settle.raw").exists()
+
+
+def test_transient_end_without_raw_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="no raw file"):
+        settled.transient_end(tmp_path / "settle.sp", DIVIDER.format(raw="elsewhere/settle.raw"), tmp_path)
+
+
+def test_transient_end_of_a_garbled_deck_fails(tmp_path):
+    text = DIVIDER.format(raw="settle.raw").replace("R2 b 0 3k", "R2 b 0 3kq z")
+    with pytest.raises(RuntimeError):
+        settled.transient_end(tmp_path / "settle.sp", text, tmp_path)
+
+
+def test_transient_end_of_a_stopped_analysis_fails(tmp_path):
+    text = DIVIDER.format(raw="settle.raw").replace("tran 1u 5u 4u 1u", "tran 1u 5u 4u 1u\necho Error: timestep too small")
+    with pytest.raises(RuntimeError, match="settling transient: Error: timestep too small"):
+        settled.transient_end(tmp_path / "settle.sp", text, tmp_path)
+
+
+def test_transient_end_leaves_no_file_outside_its_folder(tmp_path):
+    run = tmp_path / "run"
+    run.mkdir()
+    settled.transient_end(run / "settle.sp", DIVIDER.format(raw="settle.raw"), run)
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["run"]
 
 
 def test_running_state_is_checked():
