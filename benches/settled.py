@@ -27,6 +27,7 @@ SETTLE = "tran 100n 10u 9.8u 100n uic"
 SETTLE_SAMPLE = "tran 100n 10u 9.8u 100n"
 FIXTURE = "benches/fixture.spice"
 LEVELS = "benches/settle.spice"
+LEVEL = re.compile(r"v\(([^)\s]+)\)=(\{[^}]*\}|[^\s{}]+)")
 
 # Drawn sizes of a few devices outside the drawn core, printed by both
 # processes: equal values show that both solved the same mismatch draw.
@@ -98,9 +99,6 @@ def starting_guesses(root):
     if not guesses:
         raise RuntimeError(f"no starting guesses in {path}")
     return guesses
-
-
-LEVEL = re.compile(r"v\(([^)\s]+)\)=(\{[^}]*\}|[^\s{}]+)")
 
 
 def levels_in(lines):
