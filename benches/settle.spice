@@ -4,9 +4,9 @@
 * and a level here takes the place of the fixture's guess for the same node.
 * A DC solution from the fixture's guesses alone failed on 8 of 20 mismatch
 * samples at slow_cold. Each level is a straight line in the supply through
-* the settled levels of tt, slow_cold and fast_hot, so the supply stands in
-* for the corner's process and temperature. A level 0.3 V off still settles,
-* only with more steps.
+* the levels settled on seed 1 of tt, slow_cold and fast_hot, so the supply
+* stands in for the corner's process and temperature. A level 0.3 V off still
+* settles, only with more steps.
 
 * bias core
 .ic v(xdut.xbias.a)={3.317-0.460*vdd} v(xdut.xbias.vb)={1.719-0.320*vdd} v(xdut.xbias.c1)={1.479-0.166*vdd}
