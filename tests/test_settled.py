@@ -143,42 +143,6 @@ def test_nearest_takes_the_latest_on_a_tie():
     assert settled.nearest([], {"t0": 1}) is None
 
 
-def test_nominal_header_drops_mismatch_seed_and_comments():
-    header = ("* tt sample 2\n"
-              ".lib /kit/cornerMOShv.lib mos_ss_mismatch\n"
-              ".lib /kit/cornerHBT.lib hbt_wcs_mismatch\n"
-              ".lib /kit/cornerDIO.lib dio_tt\n"
-              ".option seed=2 reltol=1e-4\n"
-              ".temp -40\n")
-    nominal = settled.nominal_header(header)
-    assert ".lib /kit/cornerMOShv.lib mos_ss\n" in nominal
-    assert ".lib /kit/cornerHBT.lib hbt_wcs\n" in nominal
-    assert ".lib /kit/cornerDIO.lib dio_tt\n" in nominal
-    assert "mismatch" not in nominal and "seed" not in nominal and "sample" not in nominal
-    assert "reltol=1e-4" in nominal and ".temp -40" in nominal
-    # two samples of one corner give the same text, so they share one nominal state
-    assert settled.nominal_header(header.replace("seed=2", "seed=17").replace("sample 2", "sample 17")) == nominal
-
-
-def test_nominal_header_keeps_a_nominal_section_named_like_mismatch():
-    # only the section name's ending counts, not a path that holds the word
-    header = ".lib /kit/mismatch_models/cornerRES.lib res_typ\n"
-    assert settled.nominal_header(header) == header
-
-
-def test_source_nodes_are_both_ends_of_each_voltage_source():
-    lines = ["VDDA VDDA 0 {vdd}", "VSIG SIG VCMS dc 0 ac 1", "RIN SIG VIN 1k", "XDUT VIN VCM VOUT pga", "* VX a b"]
-    assert settled.source_nodes(lines) == {"vdda", "sig", "vcms"}
-
-
-def test_settle_from_holds_no_source_node():
-    start = {"vdda": 3.3, "vout": 1.5, "xdut.nb": 0.7, "t6": 1.2}
-    text = settled.settle_from_text("h.spice", "n.spice", "/root", ["VSIG SIG VCMS dc 0"], start, "s.raw")
-    assert ".ic v(vout)=1.5" in text and ".ic v(xdut.nb)=0.7" in text
-    assert ".ic v(vdda)" not in text and ".ic v(t6)" not in text
-    assert " uic" not in text
-
-
 def test_starting_guesses_come_from_the_fixture():
     guesses = settled.starting_guesses(ROOT)
     assert guesses and all(line.startswith((".nodeset", ".option gmin")) for line in guesses)
@@ -190,10 +154,131 @@ def test_starting_guesses_without_a_fixture_fail(tmp_path):
         settled.starting_guesses(tmp_path)
 
 
-def test_nominal_text_starts_from_a_dc_solution_at_full_supply():
-    text = settled.nominal_text("h.spice", "n.spice", ROOT, ["VSIG SIG VCMS dc 0"], "s.raw")
-    assert "VDDA VDDA 0 {vdd}" in text and "pwl" not in text and " uic" not in text
-    assert ".nodeset v(xdut.xbias.a)" in text
+def test_settle_text_holds_every_named_node_on_the_own_header():
+    text = settled.settle_text("run/header.spice", "run/cells.spice", ROOT, ["VSIG SIG VCMS dc 0"], "s.raw")
+    lines = text.splitlines()
+    assert ".include run/header.spice" in lines and ".include run/cells.spice" in lines
+    assert "VDDA VDDA 0 {vdd}" in lines and "pwl" not in text
+    assert " uic" not in text and ".nodeset" not in text
+    assert ".ic v(xdut.t6yb)={(1-t6)*vddd}" in lines and ".ic v(xdut.xopamp.ng)" in text
+    assert settled.SETTLE_SAMPLE in lines and "write s.raw" in lines
+    assert sum(line.startswith("let draw") for line in lines) == len(settled.DRAW_PROBES)
+
+
+def write_levels(root, fixture, levels):
+    (root / "benches").mkdir()
+    (root / settled.FIXTURE).write_text(fixture)
+    if levels is not None:
+        (root / settled.LEVELS).write_text(levels)
+
+
+FIXTURE = """* fixture
+.option gmin=1e-15 pivrel=1e-2
+.nodeset v(xdut.nb)=0.75 v(xdut.pb)={vdd-0.9}
+.nodeset v(xdut.d3)={t3*vdd}
+"""
+
+
+def test_starting_levels_known_answer(tmp_path):
+    write_levels(tmp_path, FIXTURE, "* levels\n.ic v(xdut.pb)={0.5+0.6*vdd} v(vout)=1.5\n")
+    lines = settled.starting_levels(tmp_path)
+    assert lines[0] == ".option gmin=1e-15 pivrel=1e-2"
+    assert ".ic v(xdut.nb)=0.75" in lines and ".ic v(vout)=1.5" in lines
+    # the settle level takes the place of the fixture's guess, once
+    assert ".ic v(xdut.pb)={0.5+0.6*vdd}" in lines
+    assert not any("vdd-0.9" in line for line in lines)
+    # driven nodes come once, from the fixture where it names them
+    assert [line for line in lines if "xdut.d3)" in line] == [".ic v(xdut.d3)={t3*vdd}"]
+    assert ".ic v(xdut.t3yb)={(1-t3)*vddd}" in lines
+    assert len(lines) == 1 + 3 + 1 + len(settled.state_nodes()) - 1
+
+
+def test_starting_levels_without_settle_levels_fail(tmp_path):
+    write_levels(tmp_path, FIXTURE, None)
+    with pytest.raises(RuntimeError, match="no settle levels"):
+        settled.starting_levels(tmp_path)
+
+
+def test_starting_levels_with_an_empty_file_fail(tmp_path):
+    write_levels(tmp_path, FIXTURE, "* nothing here\n")
+    with pytest.raises(RuntimeError, match="no settle levels"):
+        settled.starting_levels(tmp_path)
+
+
+def test_levels_in_reads_both_kinds_in_order():
+    lines = [".nodeset v(a)=1 v(b)={vdd-0.3}", "* v(c)=2", ".ic v(c)=-0.05"]
+    assert settled.levels_in(lines) == [("a", "1"), ("b", "{vdd-0.3}"), ("c", "-0.05")]
+
+
+def test_levels_in_garbled_line_fails():
+    with pytest.raises(RuntimeError, match="unreadable"):
+        settled.levels_in([".ic v(a)=1 v(b)"])
+    with pytest.raises(RuntimeError, match="unreadable"):
+        settled.levels_in([".ic v(a)={vdd-0.3"])
+
+
+def test_settle_levels_lie_between_the_rails_at_every_corner():
+    levels = dict(settled.levels_in((ROOT / settled.LEVELS).read_text().splitlines()))
+    assert len(levels) > 100 and all(node.startswith("xdut.") for node in levels)
+    assert levels["xdut.xcomparator.latch1"] == "{vdd}" and levels["xdut.xladder.t4"] == "1.5"
+    for vdd, vddd in ((3.0, 1.08), (3.3, 1.2), (3.6, 1.32)):
+        for node, level in levels.items():
+            value = eval(level.strip("{}"), {}, {"vdd": vdd, "vddd": vddd})
+            assert 0 <= value <= vdd, (node, vdd)
+    # the bias core's VBE falls from slow_cold to fast_hot
+    vb = levels["xdut.xbias.vb"].strip("{}")
+    assert eval(vb, {}, {"vdd": 3.0}) > eval(vb, {}, {"vdd": 3.6}) + 0.1
+
+
+def test_settle_text_without_a_fixture_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="fixture"):
+        settled.settle_text("h.spice", "n.spice", tmp_path, [], "s.raw")
+
+
+# a divider settled by a DC solution and a short transient
+DIVIDER = """* divider
+V1 a 0 1
+R1 a b 1k
+R2 b 0 3k
+C1 b 0 1n
+.control
+tran 1u 5u 4u 1u
+set filetype=ascii
+write {raw}
+.endc
+.end
+"""
+
+
+def test_transient_end_known_answer(tmp_path):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    voltages, _ = settled.transient_end(tmp_path / "settle.sp", DIVIDER.format(raw="settle.raw"), tmp_path)
+    assert voltages == {"a": pytest.approx(1.0), "b": pytest.approx(0.75)}
+    assert not (tmp_path / "settle.raw").exists()
+
+
+def test_transient_end_without_raw_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="no raw file"):
+        settled.transient_end(tmp_path / "settle.sp", DIVIDER.format(raw="elsewhere/settle.raw"), tmp_path)
+
+
+def test_transient_end_of_a_garbled_deck_fails(tmp_path):
+    text = DIVIDER.format(raw="settle.raw").replace("R2 b 0 3k", "R2 b 0 3kq z")
+    with pytest.raises(RuntimeError):
+        settled.transient_end(tmp_path / "settle.sp", text, tmp_path)
+
+
+def test_transient_end_of_a_stopped_analysis_fails(tmp_path):
+    text = DIVIDER.format(raw="settle.raw").replace("tran 1u 5u 4u 1u", "tran 1u 5u 4u 1u\necho Error: timestep too small")
+    with pytest.raises(RuntimeError, match="settling transient: Error: timestep too small"):
+        settled.transient_end(tmp_path / "settle.sp", text, tmp_path)
+
+
+def test_transient_end_leaves_no_file_outside_its_folder(tmp_path):
+    run = tmp_path / "run"
+    run.mkdir()
+    settled.transient_end(run / "settle.sp", DIVIDER.format(raw="settle.raw"), run)
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["run"]
 
 
 def test_running_state_is_checked():
