@@ -42,46 +42,51 @@ alterparam npn13g2 selft=0
 reset
 save v(VDDA) v(BIAS_OK) i(VSINK)
 
-* both ramps
+* Both ramps. A transient that stops leaves a short plot and the script
+* goes on, so a ramp that ends early fails the run here.
 tran 10n 50u 0 20n
 set ramp1 = $curplot
+let tend = time[length(time) - 1]
+if tend < 49.9u
+  echo "Error: the 1 us ramp stopped at $&tend s"
+  quit 1
+end
 alterparam tramp=1m
 reset
 tran 0.1u 1.03m 0 0.1u
 set ramp2 = $curplot
-
-* Conducting current, from the end of the 1 us ramp, 49 us after the supply
-* is up. The bias cell's monitor leaves no dependable DC solution from
-* nodesets, and the 1 ms run must end within 5% of this value anyway.
-setplot $ramp1
-let last = length(v(VDDA)) - 1
-let ion = i(VSINK)[last]
-if ion < 0.2u
-  echo bias does not conduct at the end of the 1 us ramp
-  let ion = 1
+let tend = time[length(time) - 1]
+if tend < 1.029m
+  echo "Error: the 1 ms ramp stopped at $&tend s"
+  quit 1
 end
-set ion = "$&ion"
-let vfull = v(VDDA)[last]
-set vfull = "$&vfull"
 
-* A core that never starts, or a BIAS_OK that is not high at the end, gives
-* 1000 us.
+* Each ramp is judged against its own conducting current and full supply,
+* taken at its own end. A core that never starts, or a BIAS_OK that is not
+* high at the end, gives 1000 us.
 foreach ramp $ramp1 $ramp2
   setplot $ramp
-  let err = abs(i(VSINK) / $ion - 1)
+  let last = length(v(VDDA)) - 1
+  let ion = i(VSINK)[last]
+  let vfull = v(VDDA)[last]
+  set vfull = "$&vfull"
   let t90 = -1
   let tok = -1
   let tout = -1
-  meas tran t90 when v(VDDA)=$vfull*0.9 rise=1 > /dev/null
-  meas tran tok when v(BIAS_OK)=$vfull*0.5 rise=1 > /dev/null
-  meas tran tout when err=0.05 cross=last > /dev/null
-  let last = length(err) - 1
   let start_us = 1000
-  if t90 > 0 & tok > 0 & err[last] < 0.05 & v(BIAS_OK)[last] > $vfull*0.5
-    let start_us = 0
-    if tout > t90
-      let start_us = (tout - t90) * 1e6
+  if ion >= 0.2u
+    let err = abs(i(VSINK) / ion - 1)
+    meas tran t90 when v(VDDA)=$vfull*0.9 rise=1 > /dev/null
+    meas tran tok when v(BIAS_OK)=$vfull*0.5 rise=1 > /dev/null
+    meas tran tout when err=0.05 cross=last > /dev/null
+    if t90 > 0 & tok > 0 & err[last] < 0.05 & v(BIAS_OK)[last] > $vfull*0.5
+      let start_us = 0
+      if tout > t90
+        let start_us = (tout - t90) * 1e6
+      end
     end
+  else
+    echo bias does not conduct at the end of the ramp
   end
   print start_us
 end

@@ -94,10 +94,9 @@ XCL2 LOW o1 VDDA VDDA sg13_hv_pmos w=4u l=2u
 * DL is high below about 1.1 to 1.6 V, where neither X nor the comparator
 * can be trusted
 XDN DL D VSS VSS sg13_hv_nmos w=0.5u l=4u
-* weak pull-up, long device on the supply side to keep its channel charge
-* off DL in fast ramps
-XDP dp VSS VDDA VDDA sg13_hv_pmos w=0.5u l=200u
-XDPS DL VSS dp dp sg13_hv_pmos w=0.5u l=1u
+* pull-up, about 3.5 Mohm, which conducts from 0 V of supply and so holds DL
+* high while XDN is off; XDN overpowers it from about 1.5 V
+XRDL VDDA DL VSS rppd w=0.5u l=336.5u b=19
 
 * BIAS_OK = not (X or LOW or DL)
 XGP1 g1 X VDDA VDDA sg13_hv_pmos w=1u l=1u
