@@ -91,11 +91,11 @@ XCM2 LOW D ct VSS sg13_hv_nmos w=4u l=2u
 XCL1 o1 o1 VDDA VDDA sg13_hv_pmos w=4u l=2u
 XCL2 LOW o1 VDDA VDDA sg13_hv_pmos w=4u l=2u
 
-* DL is high below about 1.1 to 1.6 V, where neither X nor the comparator
-* can be trusted
+* DL is high below about 1.8 V at fast_hot and 2.3 V at slow_cold, where
+* neither X nor the comparator can be trusted
 XDN DL D VSS VSS sg13_hv_nmos w=0.5u l=4u
 * pull-up, about 3.5 Mohm, which conducts from 0 V of supply and so holds DL
-* high while XDN is off; XDN overpowers it from about 1.5 V
+* high while XDN is off; it costs 0.84 uA at 3.0 V and 1.0 uA at 3.6 V
 XRDL VDDA DL VSS rppd w=0.5u l=336.5u b=19
 
 * BIAS_OK = not (X or LOW or DL)
