@@ -50,6 +50,9 @@ VLATCH LATCH 0 {latch*vddd}
 .nodeset v(xdut.xbias.a)=1.9 v(xdut.xbias.vb)=0.75 v(xdut.xbias.c1)=0.95 v(xdut.xbias.c2)=0.95
 .nodeset v(xdut.xbias.e2)=0.05 v(xdut.pb)={vdd-0.9} v(xdut.pc)={vdd-1.2} v(xdut.nb)=0.75
 .nodeset v(xdut.nc)=1.1 v(xdut.xbias.x)=0
+* the supply monitor above its threshold, since its hysteresis has two states
+.nodeset v(xdut.xbias.dl)=0 v(xdut.xbias.low)=0 v(xdut.xbias.ok)={vdd} v(xdut.xbias.okb)=0
+.nodeset v(xdut.bokh)={vdd} v(xdut.xbias.vref)=1.09 v(xdut.xbias.d)={0.4*vdd} v(xdut.xbias.e)={0.025*vdd}
 .nodeset v(vout)=1.5 v(xdut.inn)=1.5 v(xdut.inp)=1.5 v(xdut.triml)={vdd-0.8} v(xdut.trimr)={vdd-1.0}
 .nodeset v(xdut.xtrimdac.s0)={vdd-0.3} v(xdut.xtrimdac.s1)={vdd-0.3} v(xdut.xtrimdac.s2)={vdd-0.3}
 .nodeset v(xdut.xtrimdac.s3)={vdd-0.3} v(xdut.xtrimdac.s4)={vdd-0.3} v(xdut.xtrimdac.s5)={vdd-0.3}

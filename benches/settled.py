@@ -17,17 +17,11 @@ RESET_STATE = {**{name: 0 for name in CONTROLS}, "t6": 1, "cal": 1, "fb": 1}
 # come near its operating point, which the first seeded solution then refines.
 SETTLE = "tran 100n 10u 9.8u 100n uic"
 
-# Each sample settles on its own draw inside its own run folder, and nothing is
-# kept between runs. The transient starts at full supply with every named node
-# held at a starting level for its initial solution: the fixture's guesses,
-# the levels that follow the controls and the rest from benches/settle.spice.
-# A DC solution from the fixture's guesses alone failed on 8 of 20 samples at
-# slow_cold, and a ramp from zero stopped with "timestep too small" on about
-# one sample in ten (Design failures, "Ramps from zero that stop").
+# Each sample settles on its own draw inside its own run folder: a DC solution
+# at full supply from the fixture's starting guesses, then the same 10 us in
+# the reset state. Nothing is kept between runs.
 SETTLE_SAMPLE = "tran 100n 10u 9.8u 100n"
 FIXTURE = "benches/fixture.spice"
-LEVELS = "benches/settle.spice"
-LEVEL = re.compile(r"v\(([^)\s]+)\)=(\{[^}]*\}|[^\s{}]+)")
 
 # Drawn sizes of a few devices outside the drawn core, printed by both
 # processes: equal values show that both solved the same mismatch draw.
@@ -101,46 +95,13 @@ def starting_guesses(root):
     return guesses
 
 
-def levels_in(lines):
-    """(node, level) pairs of .nodeset or .ic lines, in order."""
-    pairs = []
-    for line in lines:
-        if line.startswith((".nodeset", ".ic")):
-            found = LEVEL.findall(line)
-            if len(found) != len(line.split()) - 1:
-                raise RuntimeError(f"unreadable starting level: {line}")
-            pairs += found
-    return pairs
-
-
-def starting_levels(root):
-    """Initial conditions for every named node, with the options of the fixture's guesses.
-
-    The settle levels take the place of the fixture's guess for the same node.
-    """
-    guesses = starting_guesses(root)
-    levels = dict(levels_in(guesses))
-    for node, level in state_nodes():
-        levels.setdefault(node, level)
-    path = Path(root) / LEVELS
-    try:
-        settle_levels = levels_in(path.read_text().splitlines())
-    except OSError as failure:
-        raise RuntimeError(f"no settle levels: {failure}") from failure
-    if not settle_levels:
-        raise RuntimeError(f"no settle levels in {path}")
-    levels.update(settle_levels)
-    options = [line for line in guesses if line.startswith(".option")]
-    return options + [f".ic v({node})={level}" for node, level in levels.items()]
-
-
 def settle_text(header, netlist, root, bench_lines, raw, probes=DRAW_PROBES):
-    """The sample in its reset state at full supply, from the starting levels, for 10 us."""
+    """The sample in its reset state at full supply: a DC solution from the fixture's guesses, then 10 us."""
     lines = ["* settling transient of the sample"]
     lines += [".param " + " ".join(f"{name}={value}" for name, value in RESET_STATE.items())]
     lines += circuit_lines(header, netlist, root, bench_lines)
     lines += ["VDDA VDDA 0 {vdd}", "VDDD VDDD 0 {vddd}"]
-    lines += starting_levels(root)
+    lines += starting_guesses(root)
     lines += [
         ".option method=gear",
         ".control",

@@ -154,80 +154,15 @@ def test_starting_guesses_without_a_fixture_fail(tmp_path):
         settled.starting_guesses(tmp_path)
 
 
-def test_settle_text_holds_every_named_node_on_the_own_header():
+def test_settle_text_starts_from_a_dc_solution_on_the_own_header():
     text = settled.settle_text("run/header.spice", "run/cells.spice", ROOT, ["VSIG SIG VCMS dc 0"], "s.raw")
     lines = text.splitlines()
     assert ".include run/header.spice" in lines and ".include run/cells.spice" in lines
     assert "VDDA VDDA 0 {vdd}" in lines and "pwl" not in text
-    assert " uic" not in text and ".nodeset" not in text
-    assert ".ic v(xdut.t6yb)={(1-t6)*vddd}" in lines and ".ic v(xdut.xopamp.ng)" in text
+    assert " uic" not in text and ".ic " not in text
+    assert any(line.startswith(".nodeset v(xdut.xbias.a)") for line in lines)
     assert settled.SETTLE_SAMPLE in lines and "write s.raw" in lines
     assert sum(line.startswith("let draw") for line in lines) == len(settled.DRAW_PROBES)
-
-
-def write_levels(root, fixture, levels):
-    (root / "benches").mkdir()
-    (root / settled.FIXTURE).write_text(fixture)
-    if levels is not None:
-        (root / settled.LEVELS).write_text(levels)
-
-
-FIXTURE = """* fixture
-.option gmin=1e-15 pivrel=1e-2
-.nodeset v(xdut.nb)=0.75 v(xdut.pb)={vdd-0.9}
-.nodeset v(xdut.d3)={t3*vdd}
-"""
-
-
-def test_starting_levels_known_answer(tmp_path):
-    write_levels(tmp_path, FIXTURE, "* levels\n.ic v(xdut.pb)={0.5+0.6*vdd} v(vout)=1.5\n")
-    lines = settled.starting_levels(tmp_path)
-    assert lines[0] == ".option gmin=1e-15 pivrel=1e-2"
-    assert ".ic v(xdut.nb)=0.75" in lines and ".ic v(vout)=1.5" in lines
-    # the settle level takes the place of the fixture's guess, once
-    assert ".ic v(xdut.pb)={0.5+0.6*vdd}" in lines
-    assert not any("vdd-0.9" in line for line in lines)
-    # driven nodes come once, from the fixture where it names them
-    assert [line for line in lines if "xdut.d3)" in line] == [".ic v(xdut.d3)={t3*vdd}"]
-    assert ".ic v(xdut.t3yb)={(1-t3)*vddd}" in lines
-    assert len(lines) == 1 + 3 + 1 + len(settled.state_nodes()) - 1
-
-
-def test_starting_levels_without_settle_levels_fail(tmp_path):
-    write_levels(tmp_path, FIXTURE, None)
-    with pytest.raises(RuntimeError, match="no settle levels"):
-        settled.starting_levels(tmp_path)
-
-
-def test_starting_levels_with_an_empty_file_fail(tmp_path):
-    write_levels(tmp_path, FIXTURE, "* nothing here\n")
-    with pytest.raises(RuntimeError, match="no settle levels"):
-        settled.starting_levels(tmp_path)
-
-
-def test_levels_in_reads_both_kinds_in_order():
-    lines = [".nodeset v(a)=1 v(b)={vdd-0.3}", "* v(c)=2", ".ic v(c)=-0.05"]
-    assert settled.levels_in(lines) == [("a", "1"), ("b", "{vdd-0.3}"), ("c", "-0.05")]
-
-
-def test_levels_in_garbled_line_fails():
-    with pytest.raises(RuntimeError, match="unreadable"):
-        settled.levels_in([".ic v(a)=1 v(b)"])
-    with pytest.raises(RuntimeError, match="unreadable"):
-        settled.levels_in([".ic v(a)={vdd-0.3"])
-
-
-def test_settle_levels_lie_between_the_rails_at_every_corner():
-    levels = dict(settled.levels_in((ROOT / settled.LEVELS).read_text().splitlines()))
-    assert len(levels) > 100 and all(node.startswith("xdut.") for node in levels)
-    assert levels["xdut.xcomparator.latch1"] == "{vdd}" and levels["xdut.xladder.t4"] == "1.5"
-    for vdd, vddd in ((3.0, 1.08), (3.3, 1.2), (3.6, 1.32)):
-        for node, level in levels.items():
-            value = eval(level.strip("{}"), {}, {"vdd": vdd, "vddd": vddd})
-            assert 0 <= value <= vdd, (node, vdd)
-    # the bias core's VBE falls from slow_cold to fast_hot
-    vb = levels["xdut.xbias.vb"].strip("{}")
-    assert eval(vb, {}, {"vdd": 3.0}) > eval(vb, {}, {"vdd": 3.6}) + 0.1
 
 
 def test_settle_text_without_a_fixture_fails(tmp_path):
