@@ -12,7 +12,7 @@ LOGIC := build/rtl/calctl.vvp
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 CORE_GDS := build/gds/opamp.gds
 
-.PHONY: typ corners mc test rtl logic model drift mc-long slow-ramp crossings datasheet clean gds core rules layout-picture
+.PHONY: typ corners mc test rtl logic model drift mc-long slow-ramp crossings floor datasheet clean gds core rules layout-picture
 
 # whole amplifier on transistors at 27 C: power-up, calibration, 24 dB step
 typ: $(LOGIC)
@@ -49,6 +49,14 @@ crossings: $(LOGIC)
 	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 	  --out build/crossings
 	$(PYTHON) doc/crossings.py
+
+# headroom floor at slow_cold, VDDA stepped down from 3.0 V (outside CI); the
+# record is written whether the floor is met or not
+floor: gds
+	mkdir -p build
+	git describe --always --dirty --abbrev=7 > build/floor-revision.txt
+	-signoff sim benches/floor.toml floor --corner slow_cold --samples $(SEEDS) -j 3 --out build/floor
+	$(PYTHON) doc/floor.py
 
 # characterisation at the three corners, the plots and the tables of
 # doc/datasheet.md (outside CI); DATASHEET_FLAGS=--reuse keeps finished runs
