@@ -17,6 +17,9 @@ LIMIT = 400e-6
 # how many supplies are still run below the first one that fails
 PAST_FAILURE = 1
 
+# supplies between a point that failed and its neighbours' supply
+BRIDGE_POINTS = 3
+
 # Read before any analysis that the caller adds, which changes the current plot.
 # Every plot is dropped after its point, since one process solves some 400 points.
 SUPPLY_COMMANDS = ["let supply = v(vdda)", 'echo "supply $&supply"']
@@ -26,19 +29,39 @@ STOP_LINE = re.compile(r"^step (\d+\.\d{3}) stopped: (.*)$")
 
 
 class AtSupply:
-    """A Points session seen at one VDDA: every point it solves carries that supply."""
+    """A Points session seen at one VDDA: every point it solves carries that supply.
 
-    def __init__(self, session, supply):
+    A point that does not converge is solved again after the same controls at
+    supplies between `bridge` (where the neighbouring points were solved) and
+    this one, each seeding the next.
+    """
+
+    def __init__(self, session, supply, bridge=None):
         self.session = session
         self.supply = supply
+        self.bridge = bridge
 
     def solve(self, settings, commands=()):
-        lines = self.session.solve({**settings, "vdd": f"{self.supply:.3f}"},
+        try:
+            return self.solve_at(self.supply, settings, commands)
+        except RuntimeError:
+            if self.bridge is None:
+                raise
+        for part in range(BRIDGE_POINTS, 0, -1):
+            supply = self.supply + (self.bridge - self.supply) * part / (BRIDGE_POINTS + 1)
+            try:
+                self.solve_at(supply, settings, ())
+            except RuntimeError:
+                continue
+        return self.solve_at(self.supply, settings, commands)
+
+    def solve_at(self, supply, settings, commands):
+        lines = self.session.solve({**settings, "vdd": f"{supply:.4f}"},
                                    [*SUPPLY_COMMANDS, *commands, "destroy all"])
         printed = [SUPPLY_VALUE.match(line.strip()) for line in lines]
         printed = [float(match.group(1)) for match in printed if match]
-        if len(printed) != 1 or abs(printed[0] - self.supply) > 1e-4:
-            raise RuntimeError(f"VDDA read {printed} at a point meant for {self.supply} V")
+        if len(printed) != 1 or abs(printed[0] - supply) > 1e-4:
+            raise RuntimeError(f"VDDA read {printed} at a point meant for {supply} V")
         return lines
 
 
@@ -134,18 +157,24 @@ def step_line(supply, code, full_code, here, full):
 
 def measure(session, print_line=print):
     """Steps the supply down, calibrating and reading at each; returns the sample's floor."""
-    full_sample = trim_search.Sample(AtSupply(session, FULL_SUPPLY))
+    full_supply = AtSupply(session, FULL_SUPPLY)
+    full_sample = trim_search.Sample(full_supply)
     full_code = None
     steps = []
     failed_at = None
+    previous = None
     for supply in supplies():
         if failed_at is not None and failed_at - supply > PAST_FAILURE * STEP + 1e-6:
             break
-        sample = full_sample if supply == FULL_SUPPLY else trim_search.Sample(AtSupply(session, supply))
+        if previous is None:
+            sample = full_sample
+        else:
+            sample = trim_search.Sample(AtSupply(session, supply, previous))
         try:
             result = trim_search.calibrate(sample)
             code = result["code"]
             here = trim_search.worst(list(result["offsets"].values()))
+            full_supply.bridge = supply
             full = trim_search.worst(list(offsets_at(full_sample.point, code).values()))
         except (RuntimeError, ValueError, KeyError) as failure:
             if full_code is None or failed_at is None:
@@ -158,6 +187,7 @@ def measure(session, print_line=print):
         passed = judged(here, full)
         print_line(step_line(supply, code, full_code, here, full))
         steps.append((supply, passed))
+        previous = supply
         if not passed and failed_at is None:
             failed_at = supply
     return sample_floor(steps), full_code

@@ -179,3 +179,38 @@ def test_record_fails_on_a_garbled_log(tmp_path):
 def test_record_without_runs_fails(tmp_path):
     with pytest.raises(SystemExit):
         record.sample_logs(tmp_path / "absent")
+
+
+class ScriptedPoints:
+    """Solves a point unless its supply is listed as failing once; prints VDDA as the bench asks."""
+
+    def __init__(self, failing, printed=None):
+        self.failing = set(failing)
+        self.printed = printed
+        self.supplies = []
+
+    def solve(self, settings, commands=()):
+        supply = settings["vdd"]
+        self.supplies.append(supply)
+        if supply in self.failing:
+            self.failing.discard(supply)
+            raise RuntimeError("no operating point")
+        value = self.printed if self.printed is not None else float(supply)
+        return [f"supply {value}", "value d 1e-6"]
+
+
+def test_a_failed_point_is_bridged_from_its_neighbours_supply():
+    points = ScriptedPoints({"2.7500"})
+    floor.AtSupply(points, 2.75, 2.8).solve({"cal": 1})
+    assert points.supplies == ["2.7500", "2.7875", "2.7750", "2.7625", "2.7500"]
+
+
+def test_a_failed_point_without_a_bridge_fails():
+    points = ScriptedPoints({"2.7500"})
+    with pytest.raises(RuntimeError):
+        floor.AtSupply(points, 2.75).solve({"cal": 1})
+
+
+def test_a_point_at_the_wrong_supply_fails():
+    with pytest.raises(RuntimeError):
+        floor.AtSupply(ScriptedPoints(set(), printed=3.0), 2.75).solve({"cal": 1})
