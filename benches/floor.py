@@ -155,37 +155,40 @@ def step_line(supply, code, full_code, here, full):
             f"full_uv {full * 1e6:.2f} {verdict}")
 
 
-def measure(session, print_line=print):
-    """Steps the supply down, calibrating and reading at each; returns the sample's floor."""
-    full_supply = AtSupply(session, FULL_SUPPLY)
-    full_sample = trim_search.Sample(full_supply)
-    full_code = None
-    steps = []
-    failed_at = None
-    previous = None
-    for supply in supplies():
+def measure(stepping, full, print_line=print):
+    """Steps the supply down, calibrating and reading at each; returns the sample's floor and full-supply code.
+
+    The readings at full supply have a session of their own: in the stepping
+    session a full-supply point with the same controls would be the latest
+    seed one control away, and a 50 mV step seeded from 3.0 V did not converge.
+    """
+    full_sample = trim_search.Sample(AtSupply(full, FULL_SUPPLY))
+    result = trim_search.calibrate(full_sample)
+    full_code = result["code"]
+    reading = trim_search.worst(list(result["offsets"].values()))
+    passed = judged(reading, reading)
+    print_line(step_line(FULL_SUPPLY, full_code, full_code, reading, reading))
+    steps = [(FULL_SUPPLY, passed)]
+    failed_at = None if passed else FULL_SUPPLY
+    previous = FULL_SUPPLY
+
+    for supply in supplies()[1:]:
         if failed_at is not None and failed_at - supply > PAST_FAILURE * STEP + 1e-6:
             break
-        if previous is None:
-            sample = full_sample
-        else:
-            sample = trim_search.Sample(AtSupply(session, supply, previous))
+        sample = trim_search.Sample(AtSupply(stepping, supply, previous))
         try:
             result = trim_search.calibrate(sample)
             code = result["code"]
             here = trim_search.worst(list(result["offsets"].values()))
-            full_supply.bridge = supply
-            full = trim_search.worst(list(offsets_at(full_sample.point, code).values()))
+            there = trim_search.worst(list(offsets_at(full_sample.point, code).values()))
         except (RuntimeError, ValueError, KeyError) as failure:
-            if full_code is None or failed_at is None:
+            if failed_at is None:
                 raise
             # below the first failing supply a stopped solution only ends the stepping
             print_line(f"step {supply:.3f} stopped: {str(failure).splitlines()[0]}")
             break
-        if full_code is None:
-            full_code = code
-        passed = judged(here, full)
-        print_line(step_line(supply, code, full_code, here, full))
+        passed = judged(here, there)
+        print_line(step_line(supply, code, full_code, here, there))
         steps.append((supply, passed))
         previous = supply
         if not passed and failed_at is None:
@@ -198,11 +201,20 @@ def main():
     root = Path(__file__).resolve().parent.parent
     bench = ["VSIG SIG VCMS dc 0 ac 1", "RIN SIG VIN 1k"]
 
-    session = settled.open_points(header, netlist, root, bench, workdir)
+    # the full-supply session works in a folder of its own, so the two never share a file
+    place = workdir / "full"
+    place.mkdir(exist_ok=True)
+    (place / ".spiceinit").write_text((workdir / ".spiceinit").read_text())
+
+    stepping = settled.open_points(header, netlist, root, bench, workdir)
     try:
-        floor, full_code = measure(session, lambda line: print(line, flush=True))
+        full = settled.open_points(header, netlist, root, bench, place)
+        try:
+            floor, full_code = measure(stepping, full, lambda line: print(line, flush=True))
+        finally:
+            full.close()
     finally:
-        session.close()
+        stepping.close()
 
     print(f"full_code = {full_code}")
     if floor is None:

@@ -117,7 +117,7 @@ def fake_measure(monkeypatch, results, full_offsets):
     monkeypatch.setattr(floor.trim_search, "calibrate", calibrate)
     monkeypatch.setattr(floor, "offsets_at", offsets_at)
     lines = []
-    found = floor.measure(object(), lines.append)
+    found = floor.measure(object(), object(), lines.append)
     return found, lines
 
 
@@ -141,7 +141,7 @@ def test_measure_records_a_stop_below_a_failure(monkeypatch):
 
 
 def test_measure_fails_when_a_step_above_every_failure_stops(monkeypatch):
-    results = {3.0: (61, 80e-6)}
+    results = {3.0: (61, 80e-6), 2.95: (61, 90e-6)}
     with pytest.raises(RuntimeError):
         fake_measure(monkeypatch, results, {61: 80e-6})
 
