@@ -223,7 +223,7 @@ MOS = [
     ("XMCP",  "nmosHV", "10u",   "1u",   1, "TRIML", "VG",    "CP",   "C",    "udd"),
     ("XMCN",  "nmosHV", "10u",   "1u",   1, "TRIMR", "VG",    "CN",   "C",    "udd"),
     ("XMBN",  "nmosHV", "1.2u",  "4u",   1, "CN",    "NB",    "VSS",  "C",    "ddd"),
-    ("XMGB",  "pmosHV", "4u",    "1u",   1, "Y",     "Y",     "VG",   "C",    "ddd"),
+    ("XMGB",  "pmosHV", "8u",    "1u",   1, "Y",     "Y",     "VG",   "C",    "ddd"),
     ("XMGA",  "nmosHV", "16u",   "1u",   1, "Y",     "Y",     "E",    "C",    "ddd"),
     ("XMLN",  "pmosHV", "20u",   "4u",   1, "TRIMR", "TRIMR", "SN",   "D",    "ddd"),
     ("XMLP",  "pmosHV", "20u",   "4u",   1, "TRIML", "TRIMR", "SP",   "D",    "ddd"),
@@ -268,7 +268,7 @@ TIES = [
     ("TD3", "ntap1", 10, "VDDA", "D", "d"), ("TD4", "ntap1", 10, "VDDA", "D", "d"),
     ("TD5", "ntap1", 10, "VDDA", "D", "d"),
     ("TZP", "ntap1", 8, "VDDA", "pair", "d"),
-    ("TGB", "ntap1", 6, "VG", "C", "d"),
+    ("TGB", "ntap1", 6, "VDDA", "C", "d"),
 ]
 for entry in TIES:
     DEVICES[entry[0]] = tap(*entry)
