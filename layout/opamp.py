@@ -268,7 +268,7 @@ TIES = [
     ("TD3", "ntap1", 10, "VDDA", "D", "d"), ("TD4", "ntap1", 10, "VDDA", "D", "d"),
     ("TD5", "ntap1", 10, "VDDA", "D", "d"),
     ("TZP", "ntap1", 8, "VDDA", "pair", "d"),
-    ("TGB", "ntap1", 6, "VDDA", "C", "d"),
+    ("TGB", "ntap1", 6, "VG", "C", "d"),
 ]
 for entry in TIES:
     DEVICES[entry[0]] = tap(*entry)
