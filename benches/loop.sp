@@ -1,9 +1,10 @@
 * gridtrim-pga op amp alone, loop gain in unity feedback into 5 pF
 .include spice/bias.spice
 
-* the ramp serves only the transient that settles the circuit from zero
+* the ramps serve only the transient that settles the circuit from zero; VCM
+* comes from a stage on the same supply and rises with it
 VDDA VDDA 0 dc {vdd} pwl(0 0 1u {vdd})
-VCMS VCMS 0 1.5
+VCMS VCMS 0 dc 1.5 pwl(0 0 1u 1.5)
 RCM VCMS INP 10
 CL OUT 0 5p
 
@@ -19,7 +20,7 @@ VBREAK INN OUT dc 0 ac 1
 * OUT at VDDA and the INN devices saturated.
 .param ns_pb=0 ns_pc=0 ns_nb=0 ns_nc=0 ns_bokh=0 ns_out=0 ns_inn=0 ns_triml=0 ns_trimr=0
 .param ns_b_a=0 ns_b_d=0 ns_b_dl=0 ns_b_e=0 ns_b_low=0 ns_b_ok=0 ns_b_okb=0 ns_b_vb=0
-.param ns_b_vref=0 ns_b_x=0 ns_b_a1=0 ns_b_b1=0 ns_b_c1=0 ns_b_c2=0 ns_b_ct=0 ns_b_dp=0
+.param ns_b_vref=0 ns_b_x=0 ns_b_a1=0 ns_b_b1=0 ns_b_c1=0 ns_b_c2=0 ns_b_ct=0
 .param ns_b_e2=0 ns_b_g1=0 ns_b_g2=0 ns_b_o1=0 ns_b_su1=0 ns_b_su2=0 ns_b_vc1=0
 .param ns_b_vc2=0 ns_b_vn1=0 ns_b_vn2=0 ns_b_vp1=0 ns_b_vp2=0 ns_b_vr1=0 ns_a_e=0
 .param ns_a_cp=0 ns_a_cn=0 ns_a_ng=0 ns_a_vg=0 ns_a_y=0 ns_a_sn=0 ns_a_sp=0 ns_a_vbn=0
@@ -31,7 +32,7 @@ VBREAK INN OUT dc 0 ac 1
 .nodeset v(xbias.okb)={ns_b_okb} v(xbias.vb)={ns_b_vb} v(xbias.vref)={ns_b_vref}
 .nodeset v(xbias.x)={ns_b_x} v(xbias.a1)={ns_b_a1} v(xbias.b1)={ns_b_b1}
 .nodeset v(xbias.c1)={ns_b_c1} v(xbias.c2)={ns_b_c2} v(xbias.ct)={ns_b_ct}
-.nodeset v(xbias.dp)={ns_b_dp} v(xbias.e2)={ns_b_e2} v(xbias.g1)={ns_b_g1}
+.nodeset v(xbias.e2)={ns_b_e2} v(xbias.g1)={ns_b_g1}
 .nodeset v(xbias.g2)={ns_b_g2} v(xbias.o1)={ns_b_o1} v(xbias.su1)={ns_b_su1}
 .nodeset v(xbias.su2)={ns_b_su2} v(xbias.vc1)={ns_b_vc1} v(xbias.vc2)={ns_b_vc2}
 .nodeset v(xbias.vn1)={ns_b_vn1} v(xbias.vn2)={ns_b_vn2} v(xbias.vp1)={ns_b_vp1}
@@ -56,7 +57,7 @@ foreach node pb pc nb nc bokh out inn triml trimr
   let seed = v($node)[length(v($node)) - 1]
   alterparam ns_$node = $&seed
 end
-foreach node a d dl e low ok okb vb vref x a1 b1 c1 c2 ct dp e2 g1 g2 o1 su1 su2 vc1 vc2 vn1 vn2 vp1 vp2 vr1
+foreach node a d dl e low ok okb vb vref x a1 b1 c1 c2 ct e2 g1 g2 o1 su1 su2 vc1 vc2 vn1 vn2 vp1 vp2 vr1
   let seed = v(xbias.$node)[length(v(xbias.$node)) - 1]
   alterparam ns_b_$node = $&seed
 end

@@ -54,7 +54,7 @@ VSELB4 SELB4 0 pwl(0 {vdd} 3600u {vdd} 3601u 0)
 .nodeset v(xbias.a1)={vdd-0.3} v(xbias.b1)={vdd-0.3} v(xbias.vn1)={vdd-0.3} v(xbias.vc1)={vdd-0.3}
 .nodeset v(xbias.vr1)={vdd-0.3} v(xbias.vp1)={vdd-0.33} v(xbias.vn2)=0.35 v(xbias.vc2)=0.35
 .nodeset v(xbias.vp2)=0.36 v(xbias.ct)=0.36 v(xbias.low)=0.37 v(xbias.o1)={vdd-0.74}
-.nodeset v(xbias.d)={0.4*vdd} v(xbias.e)=0.08 v(xbias.dl)=0.02 v(xbias.dp)=0.77
+.nodeset v(xbias.d)={0.4*vdd} v(xbias.e)=0.08 v(xbias.dl)=0.02
 .nodeset v(xbias.g1)={vdd} v(xbias.g2)={vdd} v(xbias.ok)={vdd} v(xbias.okb)=0 v(bokh)={vdd}
 .nodeset v(xbias.su1)={vdd-0.7} v(xbias.su2)={vdd-1.4} v(xbias.vref)=1.07 v(xbias.x)=0.03
 .nodeset v(pb)={vdd-0.82} v(pc)={vdd-1.2} v(nb)=0.7 v(nc)=1.12
