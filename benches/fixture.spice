@@ -50,6 +50,11 @@ VLATCH LATCH 0 {latch*vddd}
 .nodeset v(xdut.xbias.a)=1.9 v(xdut.xbias.vb)=0.75 v(xdut.xbias.c1)=0.95 v(xdut.xbias.c2)=0.95
 .nodeset v(xdut.xbias.e2)=0.05 v(xdut.pb)={vdd-0.9} v(xdut.pc)={vdd-1.2} v(xdut.nb)=0.75
 .nodeset v(xdut.nc)=1.1 v(xdut.xbias.x)=0
+.nodeset v(xdut.xbias.a1)={vdd-0.3} v(xdut.xbias.b1)={vdd-0.3} v(xdut.xbias.vn1)={vdd-0.3}
+.nodeset v(xdut.xbias.vc1)={vdd-0.3} v(xdut.xbias.vr1)={vdd-0.3} v(xdut.xbias.vp1)={vdd-0.33}
+.nodeset v(xdut.xbias.vn2)=0.35 v(xdut.xbias.vc2)=0.35 v(xdut.xbias.vp2)=0.36 v(xdut.xbias.ct)=0.36
+.nodeset v(xdut.xbias.o1)={vdd-0.74} v(xdut.xbias.g1)={vdd} v(xdut.xbias.g2)={vdd}
+.nodeset v(xdut.xbias.su1)={vdd-0.7} v(xdut.xbias.su2)={vdd-1.4}
 * the supply monitor above its threshold, since its hysteresis has two states
 .nodeset v(xdut.xbias.dl)=0 v(xdut.xbias.low)=0 v(xdut.xbias.ok)={vdd} v(xdut.xbias.okb)=0
 .nodeset v(xdut.bokh)={vdd} v(xdut.xbias.vref)=1.09 v(xdut.xbias.d)={0.4*vdd} v(xdut.xbias.e)={0.025*vdd}
