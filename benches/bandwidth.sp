@@ -3,11 +3,6 @@
 .include benches/fixture.spice
 .param tap4=1
 
-* Starting guesses for the op amp's inner nodes near their levels at VCM. From
-* zero the DC solution at slow_cold failed once the cascode gate's upper diode
-* became a PMOS in a well of its own.
-.nodeset v(xdut.xopamp.e)=0.8 v(xdut.xopamp.vg)=2.4 v(xdut.xopamp.cp)=1.37 v(xdut.xopamp.cn)=1.37
-
 VSIG SIG VCMS dc 0 ac 1
 RIN SIG VIN 1k
 

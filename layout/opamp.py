@@ -223,8 +223,8 @@ MOS = [
     ("XMCP",  "nmosHV", "10u",   "1u",   1, "TRIML", "VG",    "CP",   "C",    "udd"),
     ("XMCN",  "nmosHV", "10u",   "1u",   1, "TRIMR", "VG",    "CN",   "C",    "udd"),
     ("XMBN",  "nmosHV", "1.2u",  "4u",   1, "CN",    "NB",    "VSS",  "C",    "ddd"),
-    ("XMGB",  "pmosHV", "8u",    "1u",   1, "Y",     "Y",     "VG",   "C",    "ddd"),
-    ("XMGA",  "nmosHV", "16u",   "1u",   1, "Y",     "Y",     "E",    "C",    "ddd"),
+    ("XMGB",  "nmosHV", "2u",    "1u",   1, "VG",    "VG",    "Y",    "C",    "ddd"),
+    ("XMGA",  "nmosHV", "8u",    "1u",   1, "Y",     "Y",     "E",    "C",    "ddd"),
     ("XMLN",  "pmosHV", "20u",   "4u",   1, "TRIMR", "TRIMR", "SN",   "D",    "ddd"),
     ("XMLP",  "pmosHV", "20u",   "4u",   1, "TRIML", "TRIMR", "SP",   "D",    "ddd"),
     ("XMSP",  "pmosHV", "20u",   "4u",   1, "TRIML", "PB",    "VDDA", "D",    "ddd"),
@@ -268,7 +268,6 @@ TIES = [
     ("TD3", "ntap1", 10, "VDDA", "D", "d"), ("TD4", "ntap1", 10, "VDDA", "D", "d"),
     ("TD5", "ntap1", 10, "VDDA", "D", "d"),
     ("TZP", "ntap1", 8, "VDDA", "pair", "d"),
-    ("TGB", "ntap1", 6, "VG", "C", "d"),
 ]
 for entry in TIES:
     DEVICES[entry[0]] = tap(*entry)
@@ -276,19 +275,18 @@ for entry in TIES:
 # Placement by groups, left to right with GAP between items. A number after a
 # name puts that item's centre at the pair's axis plus the number; two numbers
 # stack the item on the one before it, moved right and up by those amounts.
-# SPACE widens the gap before the next item.
 ROWS = {
     "pair": ["TP3", "XCCP", "XMZP", "TZP", "TP1", ("PAIR", 0), "TP2", "XMZN", "XCCN", "TP4"],
     "A": ["TA1", "XMRK", "XMSD", "XMSN", "TA2", ("XMT", 0), "XMGR", "TA3", "XCE", "TA5",
           "XMRN2", "XMA", "XMRN1", "XMNO", "TA4"],
-    "C": ["TC1", ("SPACE", 0.7), "XMGB", "TGB", "XMGA", ("TC3", -13.0), ("XMBP", -8.5), ("XMCP", -2.8), ("XMCN", 2.8),
+    "C": ["TC1", "XMGB", "XMGA", ("TC3", -13.0), ("XMBP", -8.5), ("XMCP", -2.8), ("XMCN", 2.8),
           ("XMBN", 8.5), "TC2"],
     "D": ["TD1", "XRLP", ("XRLN", 2.0, 1.6), "TD4", "XMGS", ("XMLP", -4.0), ("XMLN", 4.0), "TD2",
           "XMRS", "XMSC", "XMSR", "XMSP", "TD5", "XMRP2", "XMB", "XMRP1", "XMPO", "TD3"],
 }
 BANDS = ["A", "ch1", "pair", "ch2", "C", "ch3", "D"]
 TOP_ALIGNED = ["A"]  # every pin of row A goes up
-NWELL_ISLANDS = [("XMZP", "TZP"), ("XMGB", "TGB")]
+NWELL_ISLANDS = [("XMZP", "TZP")]
 
 # The pair's own nets go straight through the array on Metal4 at these
 # offsets from the axis; every other net that needs a trunk gets one on the
@@ -314,9 +312,6 @@ for row in ["pair", "A", "C", "D"]:
     previous = None
     for item in ROWS[row]:
         name, *numbers = item if isinstance(item, tuple) else (item,)
-        if name == "SPACE":
-            cursor += numbers[0]
-            continue
         if len(numbers) == 2:
             dev = DEVICES[name]
             x_of[name] = x_of[previous] + numbers[0]
@@ -480,16 +475,14 @@ for row in ("A", "C", "D"):
     box(top, "ThickGateOx", min(b.left for b in boxes) - 0.5, min(b.bottom for b in boxes) - 0.5,
         max(b.right for b in boxes) + 0.5, max(b.top for b in boxes) + 0.5)
 
-# one well for row D, its resistors included, and one for each PMOS outside it
+# one well for row D, its resistors included, and one for each nulling PMOS
 boxes = [d.placed_bbox() for d in DEVICES.values() if d.row == "D"]
 box(top, "NWell", min(b.left for b in boxes) - 1.0, min(b.bottom for b in boxes),
     max(b.right for b in boxes) + 1.0, max(b.top for b in boxes))
 for names in NWELL_ISLANDS:
     boxes = [DEVICES[n].placed_bbox() for n in names]
-    # under thick oxide the well must enclose its tie by 0.62 (NW.e1)
-    margin = 0.62 if DEVICES[names[0]].row in ("A", "C", "D") else 0.0
-    box(top, "NWell", min(b.left for b in boxes) - margin, min(b.bottom for b in boxes) - margin,
-        max(b.right for b in boxes) + margin, max(b.top for b in boxes) + margin)
+    box(top, "NWell", min(b.left for b in boxes), min(b.bottom for b in boxes),
+        max(b.right for b in boxes), max(b.top for b in boxes))
 
 # Ports on their tracks, and text on the inner nets that benches probe. A
 # port that no device uses (NC) gets a pad of its own beside the spine.

@@ -18,17 +18,12 @@ XQN4 CN INN E VSS npn13G2 selft=0
 * no cascode: E sits only 0.7 V above VSS at slow_cold
 XMT E NB VSS VSS sg13_hv_nmos w=20u l=2u
 
-* cascode gate one NMOS and one PMOS diode above E, so VCE rests at 0.45 V
-* (fast_hot) to 0.65 V (slow_cold)
-* XMGB was an NMOS diode, whose source sat 1.6 V above the substrate: its body
-* effect held VG at 2.73 V at slow_cold and took XMGS out of saturation below
-* 2.85 V of VDDA. The PMOS sits in its own well on VG, without body effect.
-* On VDDA its bulk lifted VG with the supply, and VCE to 1.30 V at 3.6 V.
-* XMGA is wide to keep its VGS low: the collector of a cut-off input lags E
+* cascode gate follows E by two diode drops, so VCE is one VGS (0.5 to 0.7 V)
+* XMGA is wide to keep that VGS low: the collector of a cut-off input lags E
 * when INN jumps during a gain change, and VCE peaks 0.6 V above its rest value
 XMGS VG PB VDDA VDDA sg13_hv_pmos w=4u l=2u
-XMGB Y Y VG VG sg13_hv_pmos w=8u l=1u
-XMGA Y Y E VSS sg13_hv_nmos w=16u l=1u
+XMGB VG VG Y VSS sg13_hv_nmos w=2u l=1u
+XMGA Y Y E VSS sg13_hv_nmos w=8u l=1u
 * returns the 1 uA of the level shift so the pair keeps its 10 uA
 XMGR E NB VSS VSS sg13_hv_nmos w=2u l=2u
 * slows E, so that VG can follow it down through the diodes
@@ -39,7 +34,7 @@ XMGR E NB VSS VSS sg13_hv_nmos w=2u l=2u
 * dragged E up and raised the reverse VBE.
 XCE VSS E VSS VSS sg13_hv_nmos w=6u l=10u
 
-* collector cascodes, 5 uA each
+* collector cascodes, 5 uA each at the density of XMGB
 XMCP TRIML VG CP VSS sg13_hv_nmos w=10u l=1u
 XMCN TRIMR VG CN VSS sg13_hv_nmos w=10u l=1u
 
