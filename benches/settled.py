@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 BITS = 7
@@ -19,8 +20,15 @@ SETTLE = "tran 100n 10u 9.8u 100n uic"
 
 # Each sample settles on its own draw inside its own run folder: a DC solution
 # at full supply from the fixture's starting guesses, then the same 10 us in
-# the reset state. Nothing is kept between runs.
+# the reset state. Nothing is kept between runs. The DC solution failed on
+# about one sample in 60 at tt, a different one with each change of the
+# netlist, in gmin and source stepping alike; such a sample settles from its
+# own ramp from zero, which stopped on one sample in 60 at slow_cold (Design
+# failures, "Settling without shared state").
 SETTLE_SAMPLE = "tran 100n 10u 9.8u 100n"
+# VCM comes from a stage on the same supply and rises with it
+RAMPED_SUPPLIES = ["VDDA VDDA 0 pwl(0 0 1u {vdd})", "VDDD VDDD 0 pwl(0 0 1u {vddd})"]
+RAMPED_COMMON_MODE = "VCMS VCMS 0 pwl(0 0 1u 1.5)"
 FIXTURE = "benches/fixture.spice"
 
 # Drawn sizes of a few devices outside the drawn core, printed by both
@@ -67,12 +75,12 @@ def state_nodes():
     return nodes
 
 
-def circuit_lines(header, netlist, root, bench_lines):
+def circuit_lines(header, netlist, root, bench_lines, common_mode="VCMS VCMS 0 1.5"):
     lines = [
         f".include {header}",
         f".include {netlist}",
         f".include {root}/spice/pga_analog.spice",
-        "VCMS VCMS 0 1.5",
+        common_mode,
         "RCM VCMS VCM 10",
         "CL VOUT 0 5p",
         "XDUT VIN VCM VOUT VDDA VDDD 0 T0 T1 T2 T3 T4 T5 T6 TAP0 TAP1 TAP2 TAP3 TAP4",
@@ -102,12 +110,25 @@ def settle_text(header, netlist, root, bench_lines, raw, probes=DRAW_PROBES):
     lines += circuit_lines(header, netlist, root, bench_lines)
     lines += ["VDDA VDDA 0 {vdd}", "VDDD VDDD 0 {vddd}"]
     lines += starting_guesses(root)
-    lines += [
+    return "\n".join(lines + settle_control(SETTLE_SAMPLE, raw, probes))
+
+
+def ramp_text(header, netlist, root, bench_lines, raw, probes=DRAW_PROBES):
+    """The sample in its reset state from zero, supplies and VCM ramped in 1 us, for 10 us."""
+    lines = ["* settling transient of the sample from zero"]
+    lines += [".param " + " ".join(f"{name}={value}" for name, value in RESET_STATE.items())]
+    lines += circuit_lines(header, netlist, root, bench_lines, RAMPED_COMMON_MODE)
+    lines += RAMPED_SUPPLIES
+    return "\n".join(lines + settle_control(SETTLE, raw, probes))
+
+
+def settle_control(analysis, raw, probes):
+    return [
         ".option method=gear",
         ".control",
         *SELF_HEATING_OFF,
         "reset",
-        SETTLE_SAMPLE,
+        analysis,
         "set filetype=ascii",
         f"write {raw}",
         *draw_commands(probes),
@@ -115,7 +136,6 @@ def settle_text(header, netlist, root, bench_lines, raw, probes=DRAW_PROBES):
         ".end",
         "",
     ]
-    return "\n".join(lines)
 
 
 def draw_commands(probes=DRAW_PROBES):
@@ -227,10 +247,21 @@ def running(voltages):
 
 
 def settle(header, netlist, root, bench_lines, workdir):
-    """Node voltages of the sample in its reset state and its probed sizes, settled in `workdir`."""
-    text = settle_text(header, netlist, root, bench_lines, "settle.raw")
-    voltages, output = transient_end(Path(workdir) / "settle.sp", text, Path(workdir))
-    running(voltages)
+    """Node voltages of the sample in its reset state and its probed sizes, settled in `workdir`.
+
+    Where the sample's DC solution fails, it settles from its own ramp from
+    zero instead, and the run fails only when both do.
+    """
+    workdir = Path(workdir)
+    try:
+        text = settle_text(header, netlist, root, bench_lines, "settle.raw")
+        voltages, output = transient_end(workdir / "settle.sp", text, workdir)
+        running(voltages)
+    except RuntimeError as failure:
+        print(f"DC solution failed ({failure}), settling from zero", file=sys.stderr)
+        text = ramp_text(header, netlist, root, bench_lines, "settle.raw")
+        voltages, output = transient_end(workdir / "ramp.sp", text, workdir)
+        running(voltages)
     return voltages, draws(output)
 
 

@@ -224,3 +224,61 @@ def test_running_state_is_checked():
         settled.running({"xdut.nb": 0.7, "bias_ok": 0.0})
     with pytest.raises(RuntimeError, match="running bias"):
         settled.running({})
+
+
+def test_ramp_text_starts_from_zero_with_vcm_on_the_ramp():
+    text = settled.ramp_text("run/header.spice", "run/cells.spice", ROOT, ["VSIG SIG VCMS dc 0"], "s.raw")
+    lines = text.splitlines()
+    assert ".include run/header.spice" in lines and ".include run/cells.spice" in lines
+    assert "VDDA VDDA 0 pwl(0 0 1u {vdd})" in lines and "VCMS VCMS 0 pwl(0 0 1u 1.5)" in lines
+    assert "VCMS VCMS 0 1.5" not in lines and ".nodeset" not in text
+    assert settled.SETTLE in lines and settled.SETTLE.endswith(" uic") and "write s.raw" in lines
+    assert sum(line.startswith("let draw") for line in lines) == len(settled.DRAW_PROBES)
+
+
+RUNNING = {"xdut.nb": 0.7, "bias_ok": 1.2}
+
+
+def fake_transients(monkeypatch, failing):
+    decks = []
+
+    def transient_end(deck, text, workdir, words=settled.FAILURE_WORDS):
+        decks.append(deck.name)
+        if deck.name in failing:
+            raise RuntimeError(f"settling transient: timestep too small in {deck.name}")
+        return dict(RUNNING, deck=1.0 if deck.name == "settle.sp" else 2.0), "draw 0 1\ndraw 1 2\ndraw 2 3\n"
+
+    monkeypatch.setattr(settled, "transient_end", transient_end)
+    return decks
+
+
+def test_settle_takes_the_dc_solution_first(tmp_path, monkeypatch):
+    decks = fake_transients(monkeypatch, failing=())
+    voltages, draws = settled.settle("h.spice", "n.spice", ROOT, [], tmp_path)
+    assert decks == ["settle.sp"] and voltages["deck"] == 1.0 and draws == [1.0, 2.0, 3.0]
+
+
+def test_settle_falls_back_on_its_own_ramp_when_the_dc_solution_fails(tmp_path, monkeypatch):
+    decks = fake_transients(monkeypatch, failing=("settle.sp",))
+    voltages, _ = settled.settle("h.spice", "n.spice", ROOT, [], tmp_path)
+    assert decks == ["settle.sp", "ramp.sp"] and voltages["deck"] == 2.0
+
+
+def test_settle_fails_when_both_starts_fail(tmp_path, monkeypatch):
+    decks = fake_transients(monkeypatch, failing=("settle.sp", "ramp.sp"))
+    with pytest.raises(RuntimeError, match="ramp.sp"):
+        settled.settle("h.spice", "n.spice", ROOT, [], tmp_path)
+    assert decks == ["settle.sp", "ramp.sp"]
+
+
+def test_settle_falls_back_when_the_dc_solution_rests_without_bias(tmp_path, monkeypatch):
+    decks = []
+
+    def transient_end(deck, text, workdir, words=settled.FAILURE_WORDS):
+        decks.append(deck.name)
+        nb = 0.0 if deck.name == "settle.sp" else 0.7
+        return {"xdut.nb": nb, "bias_ok": 1.2}, "draw 0 1\ndraw 1 2\ndraw 2 3\n"
+
+    monkeypatch.setattr(settled, "transient_end", transient_end)
+    voltages, _ = settled.settle("h.spice", "n.spice", ROOT, [], tmp_path)
+    assert decks == ["settle.sp", "ramp.sp"] and voltages["xdut.nb"] == 0.7
