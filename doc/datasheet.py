@@ -101,6 +101,8 @@ LAYOUT = [
 
 # rows shown in the range table instead
 RANGE_ROW = re.compile(r"^(input|output)_(low|high)_(\d+)db$")
+# and in the supply monitor's table, one mean and one sigma of each edge a corner
+MONITOR_ROW = re.compile(r"^monitor_(rise|fall)_(mean|sigma)_(tt|slow_cold|fast_hot)$")
 
 
 class DataError(Exception):
@@ -363,7 +365,7 @@ def characteristics(rows, runs, sources, built, complete=("datasheet",)):
     ]
     notes = []
     for row in ordered:
-        if RANGE_ROW.match(row["name"]):
+        if RANGE_ROW.match(row["name"]) or MONITOR_ROW.match(row["name"]):
             continue
         key = row["_run"]
         text = next(((parameter, condition) for name, parameter, condition in LAYOUT if name == row["name"]),
@@ -427,6 +429,36 @@ def range_table(rows, runs):
                     raise DataError(f"no {side} range at {gain} dB") from None
                 cells.append(f"{low:.2f} to {high:.2f}")
         lines.append(table_line(cells))
+    return lines
+
+
+def monitor_table(rows, runs):
+    """BIAS_OK's rising and falling thresholds at each corner: mean, sigma and the 6-sigma edge of each."""
+    found = {}
+    for row in rows:
+        match = MONITOR_ROW.match(row["name"])
+        if not match or row["_run"] not in runs:
+            continue
+        own = [value for value in runs[row["_run"]].values if value.row == row["name"]]
+        if len(own) != 1 or own[0].corner != match.group(3):
+            raise DataError(f"row {row['name']}: {len(own)} values in the {row['_run']} run, not one at "
+                            f"{match.group(3)}")
+        found[match.groups()] = own[0].value
+    lines = [
+        table_line(["Corner", "Rising, mean (V)", "Rising, sigma (mV)", "Rising, mean + 6 sigma (V)",
+                    "Falling, mean (V)", "Falling, sigma (mV)", "Falling, mean - 6 sigma (V)",
+                    "Hysteresis of the means (mV)"]),
+        table_line(["---"] * 8),
+    ]
+    for corner in CORNERS:
+        try:
+            rise, rise_sigma = found[("rise", "mean", corner)], found[("rise", "sigma", corner)]
+            fall, fall_sigma = found[("fall", "mean", corner)], found[("fall", "sigma", corner)]
+        except KeyError:
+            raise DataError(f"no supply monitor figures at {corner}") from None
+        lines.append(table_line([corner, f"{rise:.3f}", f"{rise_sigma * 1e3:.1f}", f"{rise + 6 * rise_sigma:.3f}",
+                                 f"{fall:.3f}", f"{fall_sigma * 1e3:.1f}", f"{fall - 6 * fall_sigma:.3f}",
+                                 f"{(rise - fall) * 1e3:.0f}"]))
     return lines
 
 
@@ -678,10 +710,12 @@ def write(runs, signoff):
     sources = {row["name"]: source(row, runs[row["_run"]].folders) for row in rows}
     table, notes = characteristics(rows, runs, sources, bench_names(CONFIG))
     ranges = range_table(rows, runs)
+    monitor = monitor_table(rows, runs)
 
     text = DATASHEET.read_text()
     text = replace_block(text, "characteristics", table + ([""] + notes if notes else []))
     text = replace_block(text, "ranges", ranges)
+    text = replace_block(text, "monitor", monitor)
     text = replace_block(text, "runs", run_legend(signoff) + [agreement_line(runs["sign-off"], runs["datasheet"])])
     DATASHEET.write_text(text)
 

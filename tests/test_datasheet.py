@@ -295,3 +295,42 @@ def test_agreement_in_either_order():
         "- The sign-off and datasheet runs share 2 points (offset_after_cal), and differ at most in "
         "offset_after_cal by 0.5.")
     assert datasheet.agreement_line(first, first).endswith("and agree at every one.")
+
+
+# supply monitor
+
+MONITOR = {("rise", "tt"): (2.800, 0.0699), ("fall", "tt"): (2.700, 0.0674),
+           ("rise", "slow_cold"): (2.786, 0.0591), ("fall", "slow_cold"): (2.686, 0.0569),
+           ("rise", "fast_hot"): (2.812, 0.0826), ("fall", "fast_hot"): (2.713, 0.0797)}
+
+
+def monitor_case(order=1, drop=None):
+    rows, found = [], []
+    for (edge, corner), (mean, sigma) in list(MONITOR.items())[::order]:
+        for statistic, value in (("mean", mean), ("sigma", sigma)):
+            name = f"monitor_{edge}_{statistic}_{corner}"
+            rows.append({"name": name, "unit": "V", "_run": "sign-off"})
+            if name != drop:
+                found.append(Value(name, corner, f"{statistic} of 20 samples", value, "V"))
+    return rows, {"sign-off": datasheet.Run("sign-off", (), tuple(found))}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_monitor_table_known_answer_in_either_order(order):
+    rows, run = monitor_case(order)
+    lines = datasheet.monitor_table(rows, run)
+    assert lines[2] == "| tt | 2.800 | 69.9 | 3.219 | 2.700 | 67.4 | 2.296 | 100 |"
+    assert lines[3] == "| slow_cold | 2.786 | 59.1 | 3.141 | 2.686 | 56.9 | 2.345 | 100 |"
+    assert lines[4].startswith("| fast_hot | 2.812 | 82.6 | 3.308 | 2.713 | 79.7 | 2.235 |")
+
+
+def test_monitor_table_missing_figure_fails():
+    rows, run = monitor_case(drop="monitor_fall_sigma_slow_cold")
+    with pytest.raises(datasheet.DataError):
+        datasheet.monitor_table(rows, run)
+
+
+def test_monitor_rows_stay_out_of_the_characteristics():
+    rows, run = monitor_case()
+    lines, notes = datasheet.characteristics(rows, run, {row["name"]: "schematic" for row in rows}, set())
+    assert len(lines) == 2 and notes == []
