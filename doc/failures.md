@@ -91,11 +91,13 @@ Transients that ramp the supplies from zero stopped now and then with "timestep 
 - The start-up bench's 1 ms ramp, started with uic, stopped at its first step at fast_hot. Both ramps now start from the operating point at zero supply.
 - With these fixes 4 to 9 of 60 mismatch samples still stopped, mostly at 0.4 to 0.65 us (VDDA 1.5 to 2.0 V). Tighter and looser solver settings (abstol 1e-10 and 1e-9, gmin, itl4, the trapezoidal rule, a 10 ns step limit, no device bypass), the kit model's quasi-saturation, avalanche and substrate parameters set to zero in a copy, the npn mismatch turned off, and hold devices on XQ1's and XQ2's collectors each changed which seeds stopped, not how many (abstol 1e-9 stopped 52). Moving XQ1's line after XQ2H's moved the blame to XQ2A with the same count: ngspice names the first npn13G2 in its list whose current test fails, so XQ1 is not the cause. A DC solution from nodesets of the settled state failed as well. Ramping VCM and VIN's source with VDDA and starting from the operating point at zero supply in the stress and power-up decks made them worse on the current bias cell (stress stopped at four of six corner and supply pairs at 3.4 to 4.2 us), so those decks keep their ramps as they were. The cause is not found. Starting the power-up deck from the settled state instead of its ramp failed in two ways: with nodesets of every node at the nominal state, its operating point failed at slow_cold for both seeds, because at time zero the logic's outputs are all low (CAL, FB and T6 open, the amplifier open-loop) and so unlike the reset state of the guesses; with initial conditions and uic, the first step stopped at 1 ns at tt. The power-up deck keeps its ramp, and its one stopped run stands in signoff/pending.
 
-Benches whose subject is not start-up therefore start a mismatch sample from the settled state of its corner on the nominal models, and that state comes from no ramp: it is a DC solution at full supply from the fixture's starting guesses, followed by a 10 us transient, run once a corner (its result is kept under build/settled, named by a hash of the netlist, the nominal header, the deck and the fixture). The sample's own 10 us transient then starts with every node held at the nominal state for its initial solution. In the 60 samples above all 60 settled this way. A first version took the nominal state from the 1 us ramp with VCM rising; in CI that ramp stopped at tt, so all 20 tt samples of the trim and gain benches failed, and outside CI it stopped at 2 of 11 corners and crossings with VCM rising, 1 of 11 with VCM fixed and 8 of 11 on a 3 us ramp. The DC start passed at all 11 (ss at 3.6 V and -40 C through ngspice's transient fallback, which the 10 us transient then settles; the state must show NB above 0.4 V and BIAS_OK high). The start-up, power-up and stress benches keep their ramps from zero; they run without mismatch or at two fixed seeds, so their result repeats, but a new seed or a changed netlist can stop one, as power-up at tt seed 2 stops.
+Benches whose subject is not start-up therefore started a mismatch sample from the settled state of its corner on the nominal models, and that state came from no ramp: it was a DC solution at full supply from the fixture's starting guesses, followed by a 10 us transient, run once a corner (its result was kept under build/settled, named by a hash of the netlist, the nominal header, the deck and the fixture). The sample's own 10 us transient then started with every node held at the nominal state for its initial solution. That shared state has since been removed, and the cause of the stops found (entries "Up-shifters that powered up in either state" and "Settling without shared state"). In the 60 samples above all 60 settled this way. A first version took the nominal state from the 1 us ramp with VCM rising; in CI that ramp stopped at tt, so all 20 tt samples of the trim and gain benches failed, and outside CI it stopped at 2 of 11 corners and crossings with VCM rising, 1 of 11 with VCM fixed and 8 of 11 on a 3 us ramp. The DC start passed at all 11 (ss at 3.6 V and -40 C through ngspice's transient fallback, which the 10 us transient then settles; the state must show NB above 0.4 V and BIAS_OK high). The start-up, power-up and stress benches keep their ramps from zero; they run without mismatch or at two fixed seeds, so their result repeats, but a new seed or a changed netlist can stop one, as power-up at tt seed 2 stops.
 
 ## Supply monitor redesign not landed
 
 BIAS_OK's rising threshold had a sigma of 60 to 81 mV, mostly from the single-unit npn behind the monitor's reference. A new monitor compares eight npn units against 64 across a divider of VDDA, with a latch and hysteresis from the divider. On a slow supply sweep of the bias cell's schematic (its monitor bench, signoff sim with 20 seeds at each corner, run on a working copy of that design) its rising threshold had a sigma of 14.6 mV at tt and 11.8 mV at slow_cold, at most 2.923 V, and its falling threshold was at least 2.805 V; one fast_hot sample of 20 stopped at its rising edge. With it, however, the DC operating points of the bandwidth and noise benches failed at tt and fast_hot and that of the stability bench at fast_hot; without its 72 npn13G2 units (replaced by resistors) the bandwidth bench's operating point converged again, and source stepping of the cell alone stopped between 0.14 and 0.26 V of supply. It also puts npn13G2 devices outside the bias core and the input pair, which the plan rules out. A second attempt kept the old monitor and split the core's delta-VBE pair into eight units against 64 (the same ratio, so the same current): on the supply sweep with 20 seeds at tt (signoff sim monitor on a working copy) the rising threshold's sigma fell from the review's 69 mV to 35.8 mV, with a mean of 2.66 V and the falling threshold about 95 mV lower. That is still short of 6 sigma below 3.0 V with a falling threshold above the amplifier's headroom; the rest of the spread is left to the PMOS mirror, the reference branch and the comparator pair, which that attempt did not change. This revision keeps the old monitor, and its unmet spread stands in signoff/pending. Neither design is in the repository; this note keeps what each gave.
+
+A third attempt compared unit npn13G2 groups inside the bias cell, as the plan now allows: four units against 32, the four-unit side at eight times the current (eight PMOS load units against one, each 4u by 16u), balanced at VT ln 64 across 16 divider segments, with the bases on a 65-segment divider tap and the cascodes gated from a higher tap. On 20 seeds a corner (the monitor bench on a working copy, 19 seeds at slow_cold) the rising threshold was 2.865 V with a sigma of 18.7 mV at tt, 2.858 V and 23.1 mV at slow_cold and 2.874 V and 23.5 mV at fast_hot, so its mean plus 6 sigma was 2.978, 2.997 and 3.015 V, and the falling threshold's mean minus 6 sigma was 2.687, 2.697 and 2.667 V with about 70 mV of hysteresis. The npn units set most of that spread (23.6 mV with only their mismatch drawn, 4.6 mV from the loads and 2.4 mV from the resistors, at tt on an earlier eight-against-64 version). It was not landed. The start-up bench stopped at the comparator's flip on the 1 ms ramp at slow_cold, -40 C and 3.0 V and on the 1 us ramp at fast_hot, -40 C and 3.0 V (a 0.25 pF capacitor on LOW cured only some of these), two slow_cold seeds came to rest in DC on other core states (2.2 times the current, or 95 nA) for a reason not found, and fast_hot missed 3.0 V by 15 mV. With three attempts recorded, the landed cell keeps the old monitor, and its rows stand in signoff/pending with its figures.
 
 ## Op amp: 2 mV of offset at mid-code
 
@@ -164,3 +166,41 @@ In the same record, seed 8 at slow_cold stopped at its code-0 point: the DC solu
 ## CI: a test case that was never committed
 
 The first CI run of this revision stopped in pytest after 27 s: the noise split's test case was named noise_parts.raw, which the ignore list keeps out of git, so the clean clone had no such file. It is now tests/cases/noise_parts_raw.txt.
+
+## Up-shifters that powered up in either state
+
+The power-up transient of tt seed 2 stopped at 2.93 us while the supplies ramped, and the cause was in the up-shifters, not in the solver. With VDDD near 0.3 V neither pull-down of an lsup conducts, both cross-coupled loads pull their outputs up together, and the matched pair regenerates from its own mismatch near 0.8 V of VDDA. A scratch copy of the power-up deck that saved the shifter outputs showed T0's shifter settling in its set state and T6's outputs crossing at 2.45 us, and Newton then diverged. We made the cross pair unequal (XMP2 has eight times the W/L of XMP1, and XMNK is 1u by 1u), so OUTB leads from 0 V of supply in weak inversion as well, and XMP1 turns off before the pair has gain. On a 1 us ramp this was not enough, because the PMOS switch gates on OUT sit over wells at VDDA and lifted it with the ramp: the settling transient from zero stopped on 22 of 60 mismatch samples with T0's and FB's shifters flipped. A 54 fF MIM capacitor from each output to its reset rail holds them. In a deck of four shifters loaded with 4u by 0.5u PMOS gates, OUTB stayed above OUT for the whole ramp on 10 us, 1 us and 1 ms ramps and with VDDD held off, at tt, slow_cold, fast_hot and ff at -40 C, 3 to 20 seeds each. The fix adds no static current, and the set edge takes 10 to 27 ns (fall 2 to 5 ns).
+
+Two other fixes were tried and dropped. Always-on long-channel pull-ups and pull-downs (a PMOS with its gate on VSS on OUTB, an NMOS with its gate on VDDA on OUT) drew 18 uA a shifter at full supply at 3 x 0.5u by 4u, and at 0.5u by 40u their gate capacitance lifted OUT on a 10 us ramp, so every shifter came up set.
+
+## Stress run: logic out of reset while VDDD rose
+
+With the shifters mended, the stress run at fast_hot and 3.6 V still stopped at 23.3 us, while VDDD ramped with VDDA already up, and VDDA then drew 0.6 mA. The deck holds RST_N low from time zero, but the co-simulated logic only applies its asynchronous reset on an edge, so its flip-flops kept their unknown start (all outputs low) until the first clock edge at 25.5 us. The shifters followed those lows as VDDD rose: CAL and FB opened, no tap was closed, INN was left on no switch and the output ran toward VIN. RST_N in the stress deck now opens with a falling edge at 2 ns, so the logic is held in reset from time zero, as flip-flops held in reset are while VDDD comes up. The power-up deck needs no change, because its clock runs from 0.5 us.
+
+## Bias cell: DL pulled below ground on the supply ramp
+
+DL, which holds BIAS_OK low below about 2 V of VDDA, was pulled up by a 200 um PMOS in series with a short one. Below a PMOS threshold of supply neither that pull-up nor XDN conducts, and on a 1 us ramp the long channel took its charge from the node between the two devices, which fell to -1.17 V and dragged DL to -0.38 V at tt (-0.54 V at ff, 3.6 V, -40 C). The start-up bench stopped there at 0.66 us (fast_hot, -40 C, 3.6 V) and 0.78 us (slow_cold, -40 C, 3.6 V). DL is now pulled up by 3.47 Mohm of rppd, which conducts from 0 V of supply. It costs 0.84 uA at 3.0 V and 1.0 uA at 3.6 V while XDN holds DL low, and DL releases at 1.83 V (fast_hot), 2.09 V (tt) and 2.31 V (slow_cold) of VDDA (DC sweep of the cell). We also tried 10 Mohm pull-downs on the start-up node X, with one or two diodes in its pull-up, XSU from 10 to 40 um long, XSD up to 8 um wide and a 0.2 pF kick from VDDA. Every variant made start-up slower (26 to 85 us at slow_cold, -40 C) or stopped new runs, so X keeps its pull-up chain and sink.
+
+## Start-up bench: a stopped ramp read as a slow start
+
+Both ramps of the start-up bench took their conducting current and full supply from the end of the 1 us ramp, so a 1 us ramp that stopped judged the normal 1 ms start-up against a dummy reference and printed 1000 us. Each ramp now takes both from its own end, and a ramp that does not reach its end time prints an error and ends the run, which then gives no figure at all.
+
+## Loop and swing decks: a guess for a removed node
+
+After DL's pull-up became a resistor, the node between the old pull-up devices (DP) no longer existed, but the loop deck and the swing deck still set a starting guess on it. ngspice rejects a .nodeset on a missing node, so the loop bench of the op amp's own sign-off gave no phase margin at any corner. Both decks now guess only nodes that exist.
+
+## Settling without shared state
+
+The trim and gain benches kept each corner's nominal state under build/settled and shared it between samples and runs, so a sample's figure could depend on a state that another run wrote. Each sample now settles in its own run folder. The first version started every sample from its own DC solution on the fixture's starting guesses, and before the hold-node fixes 8 of 20 samples failed at slow_cold: gmin stepping and source stepping both failed, source stepping near 0.99 V of VDDA, and ngspice's transient fallback followed (signoff sim trim_search gain --samples 20). A committed table of starting levels for every node, fitted on seed 1 of each corner, let all 120 runs of both benches through, but it had to be fitted again after every change of the netlist, so it was dropped. With the up-shifters and DL mended, the DC solution failed on one sample in 60 at tt (seed 15), and with the op amp's trial PMOS diode on another (seed 4, then seed 10), each time in gmin and source stepping alike. Guesses for the monitor's state and for the rest of the bias cell (its mirror, cascode and start-up nodes, as the swing deck already had them) brought it to 60 of 60 for both benches at the three corners (signoff sim trim_search gain --samples 20 at revision d8993c7, 47 of the 60 trim samples by dynamic gmin stepping). Where a sample's DC solution still fails, or rests without a running bias, the sample settles from its own ramp from zero instead, and the run fails only when both fail; no sample needed it in that run. For tt seeds 1 and 2 the figures before and after the change are identical on the same netlist (signoff sim trim_search gain --samples 2 at revisions edd14f0 and 9d546da): codes 74 and 61, offsets 120.41 and 128.92 uV, trim ranges 18.52 and 18.15 mV, worst gain errors 0.0376 and 0.0296 dB, at 18.4 to 19.2 s (trim) and 9.5 to 9.6 s (gain) of CPU a sample either way.
+
+## Settling from zero on 60 mismatch samples
+
+The reset state was settled from zero on a 1 us ramp of VDDA, VDDD and VCM on the 20 locked seeds at each of tt, slow_cold and fast_hot (make settle-zero, benches/settle.sp). With DL's resistor and the unequal cross pair of the up-shifters alone, 22 of 60 runs stopped, at 0.19 to 0.70 us of the ramp. With the shifters' capacitors added, 1 of 60 stopped (slow_cold seed 20, at 4.34 us with VDDA already full, while the monitor's output LOW fell and BIAS_OK rose through its NOR gate and the hysteresis switch), at revision d8993c7. The cause in that sample is not found.
+
+## Floor bench: a supply read at the wrong moment, and a shared session
+
+The first floor bench read VDDA after the phase's AC analysis and got 0 V, because the current plot had changed; it now reads VDDA before any other command. Its readings at 3.0 V shared the ngspice session of the supply steps and became the seed of the next step, so DC points failed at 2.75 V (seed 1) and 2.65 V (seed 4). The 3.0 V readings now have a session of their own, and a point that still fails is reached through three supplies between it and the step before.
+
+## Op amp: more headroom for the cascode gate, not landed
+
+At slow_cold and 3.0 V the cascode gate's current source XMGS had 0.144 V of saturation margin and left saturation near 2.86 V of VDDA, because the NMOS diode XMGB above XMGA sits 1.6 V above the substrate and its body effect raises VG. We made XMGB a PMOS diode in a well of its own on VG (8u by 1u, XMGA 16u by 1u), which holds XMGS to about 2.57 V and XMCN to about 2.45 V at slow_cold, and took the pair's largest VCE from 1.24 to 1.10 V. A first drawing broke the well rules NW.e1 and NW.f1 (0.62 um), fixed by a larger well; the bandwidth deck's DC solution at slow_cold then needed guesses for E, VG, CP and CN; a bulk on VDDA instead of VG lifted VG with the supply and took VCE to 1.30 V at 3.6 V. On 8 seeds the floor fell from 2.60 to 2.45 V, and the op amp's own sign-off passed. With it, however, the start-up bench stopped at fast_hot and -40 C, at 0.79 us of the 1 us ramp at 3.0 V and at 768 us of the 1 ms ramp at 3.6 V, where the drawn core without it passes all twelve ends. The change was taken out, and the floor stays at 2.60 V. Below that floor the next limit is the NMOS-only input switch XNIN, whose drop under the pair's base current grows from 10 uV at 2.6 V to 284 uV at 2.45 V and 1.95 mV at 2.4 V.
