@@ -41,7 +41,10 @@ corners of the sign-off run. Where a bench prints a figure more than once
 setting), every value is listed. A bench that stopped is marked "failed"
 with the first line of its reason, and so is every run whose log shows an
 analysis that stopped before its end, whatever figures it printed after
-the stop. The stress bench runs at 3.0 V and 3.6 V at each corner.
+the stop. The stress bench runs at 3.0 V and 3.6 V at each corner, and the
+start-up bench at 3.0 V and 3.6 V and at -40 C and 100 C, as its locked row
+asks, so its runs keep only the process, resistor and capacitor corners of
+each crossing.
 
 | Corner | Process | VDDA | Temperature | Resistors, capacitors, HBT |
 |---|---|---|---|---|
@@ -73,12 +76,26 @@ def figures(text):
 
 
 def run_folders(bench, corner):
-    """The run folders of a bench at a corner: one, or one a supply where the bench's rows set it."""
+    """The run folders of a bench at a corner: one, or one a supply and temperature where its rows set them."""
     folder = RUNS / bench
     if not folder.is_dir():
         return []
     return sorted(path for path in folder.iterdir()
-                  if path.is_dir() and (path.name == corner or path.name.startswith(corner + "_vdd_")))
+                  if path.is_dir() and (path.name == corner or path.name.startswith((corner + "_vdd_",
+                                                                                     corner + "_temp_"))))
+
+
+def label(corner, name):
+    """A run's row label: the corner, with the temperature and supply that its folder name sets."""
+    if name == corner:
+        return corner
+    settings = dict(re.findall(r"_(temp|vdd)_(-?[0-9.]+)", name[len(corner):]))
+    parts = [corner]
+    if "temp" in settings:
+        parts.append(f"{settings['temp']} C")
+    if "vdd" in settings:
+        parts.append(f"{settings['vdd']} V")
+    return ", ".join(parts)
 
 
 def run_log(folder):
@@ -104,13 +121,12 @@ def table(bench, names):
             lines.append(f"| {corner} | " + " | ".join("not run" for _ in names) + " |")
             continue
         for folder in folders:
-            label = corner if folder.name == corner else f"{corner}, {folder.name.split('_vdd_')[1]} V"
             text = run_log(folder)
             found = figures(text) if text is not None else {}
             cells = [cell(found.get(name)) for name in names]
             if text is None or stopped(text) or all(value == "missing" for value in cells):
                 cells = [f"failed: {reason(text)}"] + [""] * (len(names) - 1)
-            lines.append(f"| {label} | " + " | ".join(cells) + " |")
+            lines.append(f"| {label(corner, folder.name)} | " + " | ".join(cells) + " |")
     return lines + [""]
 
 

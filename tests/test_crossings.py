@@ -71,3 +71,15 @@ def test_a_stopped_run_fails_whatever_it_printed(tmp_path, monkeypatch):
 def test_stopped_finds_the_stop_and_passes_a_whole_run():
     assert crossings.stopped("pm_deg = 66.9\ntran simulation(s) aborted\n") == "tran simulation(s) aborted"
     assert crossings.stopped("start_us = 2.7\nstart_us = 0\n") is None
+
+
+def test_temperature_and_supply_runs_are_listed_apart(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "RUNS", tmp_path)
+    for name, value in (("sf_temp_-40_vdd_3.6", "4.11"), ("sf_temp_100_vdd_3.0", "1.66"), ("fs_temp_-40_vdd_3.0", "9")):
+        run = tmp_path / "startup" / name
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(f"start_us = {value}\n")
+    lines = crossings.table("startup", ["start_us"])
+    assert "| sf, -40 C, 3.6 V | 4.11 |" in lines
+    assert "| sf, 100 C, 3.0 V | 1.66 |" in lines
+    assert "| fs, -40 C, 3.0 V | 9 |" in lines and "| ss_3v6_cold | not run |" in lines

@@ -8,8 +8,12 @@ crossings that the specification's ranges allow, beside the three locked
 corners of the sign-off run. Where a bench prints a figure more than once
 (the start-up time for the 1 us and 1 ms ramps, the gain error of each
 setting), every value is listed. A bench that stopped is marked "failed"
-with the first line of its reason, and the stress bench runs at 3.0 V and
-3.6 V at each corner.
+with the first line of its reason, and so is every run whose log shows an
+analysis that stopped before its end, whatever figures it printed after
+the stop. The stress bench runs at 3.0 V and 3.6 V at each corner, and the
+start-up bench at 3.0 V and 3.6 V and at -40 C and 100 C, as its locked row
+asks, so its runs keep only the process, resistor and capacitor corners of
+each crossing.
 
 | Corner | Process | VDDA | Temperature | Resistors, capacitors, HBT |
 |---|---|---|---|---|
@@ -26,7 +30,7 @@ with the first line of its reason, and the stress bench runs at 3.0 V and
 
 | Corner | pm_deg | ugf_mhz | a0_db | rzgm_p | rzgm_n |
 |---|---|---|---|---|---|
-| ss_3v6_cold | 77.7 | 6.086 | 100.1 | 5.311 | 8.125 |
+| ss_3v6_cold | failed: stability failed: ngspice exited with 1 on settle.sp |  |  |  |  |
 | ff_3v0_hot | 70.31 | 7.923 | 95.86 | 5.341 | 6.958 |
 | ss_3v0_hot | 75.84 | 5.755 | 97.33 | 5.175 | 6.885 |
 | ff_3v6_cold | 72.39 | 8.363 | 99.5 | 5.525 | 8.209 |
@@ -41,7 +45,7 @@ with the first line of its reason, and the stress bench runs at 3.0 V and
 |---|---|
 | ss_3v6_cold | 466.9 |
 | ff_3v0_hot | 692.5 |
-| ss_3v0_hot | 457.5 |
+| ss_3v0_hot | failed: ac simulation(s) aborted |
 | ff_3v6_cold | 705.1 |
 | sf | 562.7 |
 | fs | 556.9 |
@@ -52,14 +56,38 @@ with the first line of its reason, and the stress bench runs at 3.0 V and
 
 | Corner | start_us |
 |---|---|
-| ss_3v6_cold | 1000 / 1000 |
-| ff_3v0_hot | 1.663 / 0 |
-| ss_3v0_hot | 2.235 / 0 |
-| ff_3v6_cold | 1000 / 1000 |
-| sf | 2.695 / 0 |
-| fs | 2.775 / 0 |
-| res_wcs_cap_bcs | 2.868 / 0 |
-| res_bcs_cap_wcs | 2.586 / 0 |
+| ss_3v6_cold, -40 C, 3.0 V | 4.113 / 0 |
+| ss_3v6_cold, -40 C, 3.6 V | 3.038 / 0 |
+| ss_3v6_cold, 100 C, 3.0 V | 2.235 / 0 |
+| ss_3v6_cold, 100 C, 3.6 V | 2.644 / 0 |
+| ff_3v0_hot, -40 C, 3.0 V | 2.908 / 0 |
+| ff_3v0_hot, -40 C, 3.6 V | 2.454 / 0 |
+| ff_3v0_hot, 100 C, 3.0 V | 1.663 / 0 |
+| ff_3v0_hot, 100 C, 3.6 V | 2.152 / 0 |
+| ss_3v0_hot, -40 C, 3.0 V | 4.113 / 0 |
+| ss_3v0_hot, -40 C, 3.6 V | 3.038 / 0 |
+| ss_3v0_hot, 100 C, 3.0 V | 2.235 / 0 |
+| ss_3v0_hot, 100 C, 3.6 V | 2.644 / 0 |
+| ff_3v6_cold, -40 C, 3.0 V | 2.908 / 0 |
+| ff_3v6_cold, -40 C, 3.6 V | 2.454 / 0 |
+| ff_3v6_cold, 100 C, 3.0 V | 1.663 / 0 |
+| ff_3v6_cold, 100 C, 3.6 V | 2.152 / 0 |
+| sf, -40 C, 3.0 V | 3.327 / 0 |
+| sf, -40 C, 3.6 V | failed: doAnalyses: TRAN:  Timestep too small; time = 6.83822e-07, timestep = 2.5e-20: trouble with xbias.xq1:npn13g2_nx_vbic-in |
+| sf, 100 C, 3.0 V | 2.015 / 0 |
+| sf, 100 C, 3.6 V | 2.368 / 0 |
+| fs, -40 C, 3.0 V | 3.522 / 0 |
+| fs, -40 C, 3.6 V | failed: doAnalyses: TRAN:  Timestep too small; time = 7.19215e-07, timestep = 2.5e-20: trouble with xbias.xq1:npn13g2_nx_vbic-in |
+| fs, 100 C, 3.0 V | 1.719 / 0 |
+| fs, 100 C, 3.6 V | 2.409 / 0 |
+| res_wcs_cap_bcs, -40 C, 3.0 V | 3.556 / 0 |
+| res_wcs_cap_bcs, -40 C, 3.6 V | 2.839 / 0 |
+| res_wcs_cap_bcs, 100 C, 3.0 V | 2.371 / 0 |
+| res_wcs_cap_bcs, 100 C, 3.6 V | 2.535 / 0 |
+| res_bcs_cap_wcs, -40 C, 3.0 V | 3.268 / 0 |
+| res_bcs_cap_wcs, -40 C, 3.6 V | failed: doAnalyses: TRAN:  Timestep too small; time = 7.25418e-07, timestep = 2.5e-20: trouble with xbias.xq1:npn13g2_nx_vbic-in |
+| res_bcs_cap_wcs, 100 C, 3.0 V | 1.662 / 0 |
+| res_bcs_cap_wcs, 100 C, 3.6 V | 2.223 / 0 |
 
 ## swing
 
@@ -104,19 +132,19 @@ with the first line of its reason, and the stress bench runs at 3.0 V and
 
 | Corner | vce_max_v | vbe_reverse_v | polarity_v |
 |---|---|---|---|
-| ss_3v6_cold, 3.0 V | 1.165 | 0.8891 | 0.5889 |
-| ss_3v6_cold, 3.6 V | 1.243 | 1.212 | 1.118 |
-| ff_3v0_hot, 3.0 V | 1.091 | 1.017 | 0.8358 |
-| ff_3v0_hot, 3.6 V | 1.175 | 1.319 | 1.366 |
-| ss_3v0_hot, 3.0 V | 1.219 | 1.026 | 0.6876 |
-| ss_3v0_hot, 3.6 V | 1.249 | 1.331 | 1.214 |
-| ff_3v6_cold, 3.0 V | 1.045 | 0.8919 | 0.731 |
-| ff_3v6_cold, 3.6 V | 1.056 | 0.4185 | missing |
-| sf, 3.0 V | 1.153 | 0.9209 | 0.6759 |
-| sf, 3.6 V | 1.226 | 1.226 | 1.205 |
-| fs, 3.0 V | 1.004 | 0.6031 | missing |
-| fs, 3.6 V | 1.197 | 1.307 | 1.268 |
-| res_wcs_cap_bcs, 3.0 V | 1.124 | 0.959 | 0.7086 |
-| res_wcs_cap_bcs, 3.6 V | 1.204 | 1.268 | 1.239 |
-| res_bcs_cap_wcs, 3.0 V | 1.143 | 0.9531 | 0.7031 |
-| res_bcs_cap_wcs, 3.6 V | 1.219 | 1.265 | 1.234 |
+| ss_3v6_cold, 3.0 V | 1.166 | 1.167 | 0.5889 |
+| ss_3v6_cold, 3.6 V | 1.269 | 1.262 | 1.118 |
+| ff_3v0_hot, 3.0 V | 1.081 | 1.035 | 0.8358 |
+| ff_3v0_hot, 3.6 V | 1.174 | 1.33 | 1.366 |
+| ss_3v0_hot, 3.0 V | 1.216 | 1.136 | 0.6876 |
+| ss_3v0_hot, 3.6 V | 1.242 | 1.34 | 1.214 |
+| ff_3v6_cold, 3.0 V | 1.044 | 1.063 | 0.731 |
+| ff_3v6_cold, 3.6 V | 1.169 | 1.204 | 1.265 |
+| sf, 3.0 V | 1.152 | 1.073 | 0.6759 |
+| sf, 3.6 V | 1.224 | 1.232 | 1.205 |
+| fs, 3.0 V | 1.105 | 1.189 | 0.7366 |
+| fs, 3.6 V | 1.195 | 1.309 | 1.268 |
+| res_wcs_cap_bcs, 3.0 V | 1.121 | 1.127 | 0.7086 |
+| res_wcs_cap_bcs, 3.6 V | 1.207 | 1.268 | 1.239 |
+| res_bcs_cap_wcs, 3.0 V | 1.14 | 1.137 | 0.7031 |
+| res_bcs_cap_wcs, 3.6 V | 1.218 | 1.273 | 1.234 |
