@@ -54,6 +54,7 @@ CROSSING_BENCHES := stability bandwidth startup trim_search gain stress swing
 crossings: $(LOGIC)
 	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 	  --out build/crossings
+	git describe --always --dirty --abbrev=7 > build/crossings/revision.txt
 	$(PYTHON) doc/crossings.py
 
 # headroom floor at slow_cold, VDDA stepped down from 3.0 V (outside CI); the

@@ -32,6 +32,7 @@ STOPPED = ("timestep too small", "simulation(s) aborted", "simulation interrupte
 INTRO = """# Crossing corners
 
 This file is written by doc/crossings.py from the runs of `make crossings`
+on revision {revision}
 (`signoff sim benches/crossings.toml`, no mismatch, the op amp extracted
 from its drawn core and the other blocks from their schematics); edit the
 generator, not this file. Each block's shortest bench runs once at the
@@ -151,10 +152,22 @@ def reason(text):
     return "no figure printed"
 
 
+def revision():
+    """The revision that `make crossings` recorded beside its runs."""
+    path = RUNS.parent / "revision.txt"
+    try:
+        text = path.read_text().strip()
+    except OSError:
+        raise SystemExit(f"no revision recorded in {path}: run make crossings first") from None
+    if not text:
+        raise SystemExit(f"{path} is empty")
+    return text
+
+
 def main():
     if not RUNS.is_dir():
         raise SystemExit(f"no crossing runs in {RUNS}: run make crossings first")
-    lines = [INTRO]
+    lines = [INTRO.format(revision=revision())]
     for bench, names in BENCHES:
         lines += table(bench, names)
     OUTPUT.write_text("\n".join(lines))

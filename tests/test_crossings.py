@@ -83,3 +83,16 @@ def test_temperature_and_supply_runs_are_listed_apart(tmp_path, monkeypatch):
     assert "| sf, -40 C, 3.6 V | 4.11 |" in lines
     assert "| sf, 100 C, 3.0 V | 1.66 |" in lines
     assert "| fs, -40 C, 3.0 V | 9 |" in lines and "| ss_3v6_cold | not run |" in lines
+
+
+def test_record_names_its_revision_and_fails_without_one(tmp_path, monkeypatch):
+    runs = tmp_path / "crossings" / "spec"
+    (runs / "stability" / "sf").mkdir(parents=True)
+    (runs / "stability" / "sf" / "run.log").write_text("pm_deg = 66.9\n")
+    monkeypatch.setattr(crossings, "RUNS", runs)
+    monkeypatch.setattr(crossings, "OUTPUT", tmp_path / "crossings.md")
+    with pytest.raises(SystemExit):
+        crossings.main()
+    (tmp_path / "crossings" / "revision.txt").write_text("abc1234\n")
+    crossings.main()
+    assert "on revision abc1234" in (tmp_path / "crossings.md").read_text()

@@ -1,6 +1,7 @@
 # Crossing corners
 
 This file is written by doc/crossings.py from the runs of `make crossings`
+on revision cac351f
 (`signoff sim benches/crossings.toml`, no mismatch, the op amp extracted
 from its drawn core and the other blocks from their schematics); edit the
 generator, not this file. Each block's shortest bench runs once at the
