@@ -1,7 +1,10 @@
 * startup: bias cell from all-zero nodes, supply ramps of 1 us and 1 ms
 
 .param tramp=1u
-.option reltol=1e-4 method=gear
+* trtol=1: with the default truncation tolerance the 1 us ramp stopped now and
+* then near 2.6 V at -40 C and 3.6 V, while the unbiased op amp's output
+* slewed up with VCM; a tighter step control lets it through
+.option reltol=1e-4 method=gear trtol=1
 
 VDD VDDA 0 PWL(0 0 {tramp} {vdd})
 Xbias VDDA 0 NB PB NC PC BIAS_OK bias
@@ -53,7 +56,9 @@ if tend < 49.9u
 end
 alterparam tramp=1m
 reset
-tran 0.1u 1.03m 0 0.1u
+* 0.5 us steps on the 1 ms ramp: the start-up there is over long before the
+* supply passes 90%, and 0.1 us gave the same figures at three times the time
+tran 0.5u 1.03m 0 0.5u
 set ramp2 = $curplot
 let tend = time[length(time) - 1]
 if tend < 1.029m
