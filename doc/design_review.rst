@@ -5,14 +5,16 @@ The plan was reviewed once before any circuit was designed, by reading the
 specification, the plan and the locked limits and working cases by hand from
 the kit's model files. A second reading of the plan and the specification
 added three cases (S1 to S3). Nothing was simulated in either reading. A
-review of the first landing added R14 to R22, each with a simulated failing
-case. The table below keeps each case with the fix and the run that now
+review of the first landing added R14 to R22, and a review of the second
+landing R23 to R28, each with a simulated failing case; a reading of the
+plan's changes after the second landing added R29 to R33. The table below keeps each case with the fix and the run that now
 covers it. The state of a run is one of: run and passing, run and
 failing, or not built yet. "signoff run" is the whole sign-off run of this
 revision with the sample counts of the locked rows, and "signoff sim" a
 single run of one bench at one or more corners, with the sample count it
-names. The op amp is the extracted drawn core in every run of this revision;
-the other blocks are schematics.
+names. "CI run" is the signoff run that .ci/run made on a clean clone of
+revision 28600bf. The op amp is the extracted drawn core in every run of this
+revision; the other blocks are schematics.
 
 .. list-table::
    :header-rows: 1
@@ -33,10 +35,11 @@ the other blocks are schematics.
        end of the search and at a gain change (rtl/calctl.sv).
      - powerup.offset_uv beside the 24 dB figure of trim_search for the same
        seeds, and the plot doc/r1_transition.png of V(INN) and VOUT across
-       the first decision. Run and passing: in the CI run of revision 95f869a
-       the two agree to 0.01 uV and end on the same codes for seed 1 at tt
-       (103.6 uV) and seeds 1 and 2 at slow_cold (71.0 and 31.6) and
-       fast_hot (102.3 and 153.5); tt seed 2's power-up run stops (R22).
+       the first decision. Run and passing: in the CI run the two end on the same code
+       and agree to 0.01 uV for five of the six locked seeds (tt 26.2 and
+       0.7 uV, slow_cold 54.9 and 111.8 uV, fast_hot seed 1 129.9 uV); at
+       fast_hot seed 2 the transient ends on code 58 (176.5 uV) and the
+       replay on 57 (144.9 uV at 24 dB), one code apart as in R28.
    * - R2
      - high
      - A mirror-fed NMOS output with its own "Miller" capacitor is a
@@ -100,20 +103,21 @@ the other blocks are schematics.
      - With a 1 ms VDDA ramp and RST_N high, BIAS_OK rose near 1.8 V and the
        search ran on a starved amplifier.
      - BIAS_OK also needs VDDA above about 2.8 V, with hysteresis.
-     - make slow-ramp (outside CI) at slow_cold and fast_hot. The result is
-       recorded in Power-up on a 1 ms supply ramp: READY at 1056.5 us with
-       32.8 uV at slow_cold and at 906.5 us with 10.9 uV at fast_hot, both
-       after VDDA passed about 2.8 V (revision bc05e68, extracted op amp).
-       Run and passing.
+     - make slow-ramp (outside CI) at slow_cold and fast_hot, with VCM
+       rising with VDDA. The result is recorded in Power-up on a 1 ms supply
+       ramp: READY at 1056.5 us with 32.8 uV at slow_cold and at
+       906.5 us with 10.9 uV at fast_hot, both after VDDA passed about
+       2.8 V (revision 691df83, extracted op amp). Run and passing.
    * - R8
      - medium
      - With VDDA up and VDDD absent, every up-shifter's outputs rise and the
        switches half-conduct, shorting VIN to VCM.
-     - A weak long-channel keeper in each lsup toward its reset level.
+     - A weak long-channel keeper in each lsup toward its reset level, and
+       since R23 an unequal cross pair and a capacitor from each output to
+       its reset rail.
      - The stress bench holds VIN 1 V above VCM with VDDD off and prints
        vin_leak_ua, held to 1 uA by the project's row
-       unpowered_logic_isolation. Run and passing: at most 5.4 pA (CI run of
-       revision 95f869a), most of it
+       unpowered_logic_isolation. Run and passing: at most 5.4 pA (CI run), most of it
        the simulator's 1 TOhm node shunt.
    * - R9
      - medium
@@ -189,12 +193,13 @@ the other blocks are schematics.
        reads near zero.
      - Measure against the conducting operating point found separately, and
        fail when the current never reaches it.
-     - The start-up bench takes its reference from the end of a separate
-       run on a 1 us ramp, 49 us after the supply is up, gives 1000 us when
-       the core never reaches it or BIAS_OK stays low, and loads the bias
-       with the real op amp, trim DAC and comparator. Run and passing: 2.73,
-       4.11 and 2.15 us at tt, slow_cold and fast_hot (the CI run of revision
-       95f869a).
+     - The start-up bench loads the bias with the real op amp, trim DAC and
+       comparator, and gives 1000 us when the core carries less than 0.2 uA
+       at the end of a ramp or BIAS_OK stays low. Since R26 each ramp takes
+       its reference from its own end, 30 us (1 ms ramp) and 49 us (1 us
+       ramp) after the supply is up. Run and passing: 3.42, 4.11 and 2.91 us at tt,
+       slow_cold and fast_hot, worst of both ramps at 3.0 and 3.6 V and
+       -40 and 100 C (CI run).
    * - R14
      - high
      - The whole .ci/run took about 540 CPU minutes; each trim replay
@@ -215,12 +220,19 @@ the other blocks are schematics.
      - A new monitor: a comparator of eight npn units against 64 across a
        divider of VDDA, latched with hysteresis from the divider, and
        thresholds set from the amplifier's headroom.
-     - Run and failing, not in this revision: a first redesign met a
-       rising sigma of 11.8 to 14.6 mV on 59 of 60 samples but broke the AC
-       benches' operating points; a second, with the core's pair as eight
-       against 64 units, left 35.8 mV at tt (Design failures, "Supply
-       monitor redesign not landed"). The monitor bench comes with the
-       monitor. Listed in signoff/pending.
+     - The monitor bench (DC sweeps up and down, 20 seeds a corner) feeds a
+       mean and a sigma row of each edge at each corner, and goals hold the
+       mean plus 6 sigma of the rising edge under 3.0 V and the mean minus
+       6 sigma of the falling edge over the 2.60 V headroom floor (R30).
+       Run and failing, unmet after three recorded attempts: sigma 69.9 and 67.4 mV at tt,
+       59.1 and 56.9 mV at slow_cold and 82.6 and 79.7 mV at fast_hot
+       (rising, falling), so the rising edge's mean plus 6 sigma is 3.22,
+       3.14 and 3.31 V and the falling edge's mean minus 6 sigma 2.30, 2.34
+       and 2.23 V (CI run). The
+       best attempt, a comparator of four npn13G2 units against 32, reached
+       2.978 to 3.015 V and 2.667 to 2.697 V but stopped the start-up bench
+       and was not landed (Design failures, "Supply monitor redesign not
+       landed"). Listed in signoff/pending.
    * - R16
      - medium
      - A one-cycle drop of BIAS_OK after READY left a gain tap closed
@@ -280,19 +292,136 @@ the other blocks are schematics.
      - high
      - Transients from zero stopped with "timestep too small", the solver
        naming the bias core's XQ1.
-     - Two causes removed (VCM driven above an unpowered supply, uic on the
-       1 ms start-up ramp). Mismatch samples of the trim and gain benches
-       start from the nominal state of their corner, a DC solution at full
-       supply. The rest is not found: the blame moves with the order of
-       the npn13G2 lines, and no solver setting, model parameter or hold
-       device changed how many runs stop (Design failures, "Ramps from zero
-       that stop"). Starting the power-up deck from the settled state
-       failed at its operating point, where the logic's outputs are all low.
-     - Still open for power-up: the start-up bench passes at the three
-       corners (2.73, 4.11 and 2.15 us) and stress at all six corner and
-       supply pairs, while power-up stops at tt seed 2 (CI run of revision
-       95f869a); its four rows stand in signoff/pending. In the crossing
-       record (make crossings) the trim replay runs at all eight crossings,
-       while the start-up bench's 1 us ramp stops at ss and ff at 3.6 V and
-       -40 C (printed as 1000 us) and the stress run stops at ff, 3.6 V,
-       -40 C and at fs, 3.0 V.
+     - The cause was found in the circuit (R23): latches and hold nodes with
+       no path from 0 V of supply, which regenerated or were pulled below
+       ground below about 1 V of VDDA while the PSP model returned NaN. XQ1
+       was a bystander, named only as the first npn13G2 in ngspice's list.
+       Two bench faults were removed as well: VCM driven above an unpowered
+       supply (R24), and the co-simulated logic held out of reset while
+       VDDD rose in the stress deck.
+     - Run and passing: power-up at both locked seeds of every
+       corner, stress at all six corner and supply pairs and the start-up
+       row at all twelve ends run to their end (CI run). In the crossing
+       record all 16 stress runs and all 32 start-up ends run through
+       (Crossing corners).
+   * - R23
+     - high
+     - Ramps from zero stopped because nodes with no DC path regenerated or
+       were pulled below ground below about 1 V of VDDA: the up-shifters'
+       latches while VDDD was still low (T6 at tt seed 2 at 2.45 us), and
+       the bias cell's DL (to -0.54 V at ff, 3.6 V, -40 C).
+     - The up-shifter's cross pair is unequal (XMP2 eight times the W/L of
+       XMP1) and each output has 54 fF to its reset rail, so it powers up
+       in its reset state from 0 V of supply; no static current. DL is
+       pulled up by 3.47 Mohm of rppd from 0 V of supply (0.84 to 1.0 uA
+       while DL is low). The comparator's latch is precharged by devices
+       whose gate is the strobe's shifter output, low from 0 V, and the
+       down-shifters have no latch, so neither changed. The start-up node X
+       keeps its pull-up chain, since 10 Mohm pull-downs on it slowed the
+       start-up to 26 to 85 us (Design failures, "Up-shifters that powered
+       up in either state" and "Bias cell: DL pulled below ground on the
+       supply ramp").
+     - Run and passing. In the CI run the power-up transient
+       runs to its end at both seeds of every corner (offset at most
+       176.5 uV, READY at 144.5 us, supply current 83.3 uA at tt, step
+       error at most 0.50%), and bias_startup is met at all twelve ends
+       (at most 4.11 us). make slow-ramp at revision 691df83 runs through at
+       slow_cold and fast_hot (R7). The settling transient from zero (make
+       settle-zero, 20 seeds at each corner, revision d8993c7) stopped on 1
+       of 60 samples, slow_cold seed 20 at 4.34 us, with VDDA already full,
+       as BIAS_OK rose; 22 of 60 had stopped with the first shifter change
+       alone (Design failures, "Settling from zero on 60 mismatch
+       samples"). The start-up bench needed a tighter step control at -40 C
+       and 3.6 V as well (Design failures, "Start-up bench: stops near 2.6 V
+       at -40 C and 3.6 V").
+   * - R24
+     - medium
+     - The power-up and stress decks held VCM at 1.5 V from time zero while
+       VDDA ramped, driving the unpowered amplifier through its inputs.
+     - VCM and VIN's source ramp with VDDA in every deck that ramps the
+       supplies (power-up, typ, stress, slow ramp, the loop and settling
+       decks), as the start-up bench did.
+     - Run and passing: power-up, typ and stress at every corner
+       in the CI run, with VCM ramped.
+   * - R25
+     - medium
+     - Each corner's nominal state was kept under build/settled and shared
+       by every sample through a file lock, across runs.
+     - Removed. Each sample settles in its own run folder from its own DC
+       solution on the fixture's starting guesses, or from its own ramp
+       from zero where that DC solution fails; nothing is written for
+       another run.
+     - Run and passing: the trim and gain benches' 60 samples each
+       in the CI run, every one settled by its own DC solution in the run
+       of revision d8993c7 (47 of 60 by dynamic gmin stepping). For tt seeds
+       1 and 2 the trim and gain figures are identical before and after the
+       change on the same netlist (signoff sim at edd14f0 and 9d546da: codes
+       74 and 61, 120.41 and 128.92 uV, worst gain errors 0.0376 and 0.0296
+       dB). The whole .ci/run of 28600bf took 108.3 CPU minutes.
+   * - R26
+     - medium
+     - A stopped 1 us ramp turned a normal 1 ms start-up into 1000 us, and
+       the crossing record listed figures of stopped stress runs.
+     - Each start-up ramp takes its own reference from its own end, and a
+       ramp that stops ends the run with an error. doc/crossings.py marks
+       every run whose log shows a stopped analysis as failed.
+     - Run and passing: tests/test_crossings.py reads a stopped
+       stress log (tests/cases/stress_stopped.log) as failed. make
+       crossings at revision cac351f listed three start-up runs as failed
+       and no figure of a stopped run; the start-up bench's step control
+       then let those runs through (Crossing corners).
+   * - R27
+     - low
+     - The pair's routing is not matched: INP to E 1.75 fF against INN to E
+       4.20 fF, CP to E 5.72 fF against CN to E 2.52 fF.
+     - Not built yet: the pair channel's tracks are to be mirrored about E.
+     - Not built yet. DC offset and the replay are unaffected.
+   * - R28
+     - low
+     - On one unused fast_hot draw the power-up transient ended one code
+       away from the replay of the same sample.
+     - None needed: a code near a decision boundary is within the replay's
+       accuracy.
+     - powerup.offset_uv beside trim_search.offset_uv for the locked seeds
+       (R1). Open, with this reason.
+   * - R29
+     - high
+     - With the drawn bias cell, ladder and trim DAC extracted, the whole
+       amplifier grows from about 366 to 606 transistors and CI to about
+       155 CPU minutes.
+     - Time one extracted sample first and make the benches cheaper.
+     - Not built yet: the three blocks are not drawn in this revision.
+   * - R30
+     - high
+     - The headroom floor, defined by the code a calibration lands on, was
+       set by the seed nearest a code boundary and left out the comparator.
+     - The floor is the lowest VDDA at which the offset after calibration,
+       calibrated there with the comparator's share, stays under 400 uV
+       read there and at 3.0 V, at slow_cold over 20 seeds.
+     - Run: make floor at revision cac351f gives 2.45 V, every
+       seed failing at 2.40 V, where the NMOS-only input switch drops the
+       pair's base current (Headroom floor); on the draws of revision
+       746795f it was 2.60 V, which the monitor's rows keep. A PMOS diode
+       for the cascode gate's upper drop gave XMGS about 0.3 V more headroom
+       but stopped the start-up bench and was taken out (Design failures,
+       "Op amp: more headroom for the cascode gate, not landed").
+   * - R31
+     - medium
+     - The ladder's and DAC's rows cannot see the matching their layouts
+       are drawn for, and extraction has no resistance.
+     - Centroid tests on the drawn GDS, and printed wire resistances.
+     - Not built yet: the blocks are not drawn in this revision.
+   * - R32
+     - medium
+     - Identical ladder units at binary ratios leave 0.082 dB at 24 dB.
+     - The ladder keeps its exact sections, each split into equal segments.
+     - The exact sections are kept (spice/ladder.spice); the drawn,
+       interleaved ladder is not built yet.
+   * - R33
+     - low
+     - A PTAT trim step widens the hot range and LSB, and leaves the worst
+       seed near 1.8 uV/C.
+     - DAC ratio for about 12 mV half-range at slow_cold, budget redone,
+       larger class-AB and bleed devices.
+     - Not built yet: the drift stretch row stands unmet in
+       signoff/pending (4.49 uV/C).

@@ -1,7 +1,7 @@
 # Crossing corners
 
 This file is written by doc/crossings.py from the runs of `make crossings`
-on revision cac351f
+on revision cac351f, and the start-up bench's runs on revision 28600bf, which changed only that bench's step control
 (`signoff sim benches/crossings.toml`, no mismatch, the op amp extracted
 from its drawn core and the other blocks from their schematics); edit the
 generator, not this file. Each block's shortest bench runs once at the
@@ -57,38 +57,38 @@ each crossing.
 
 | Corner | start_us |
 |---|---|
-| ss_3v6_cold, -40 C, 3.0 V | 4.113 / 0 |
+| ss_3v6_cold, -40 C, 3.0 V | 4.114 / 0 |
 | ss_3v6_cold, -40 C, 3.6 V | 3.038 / 0 |
-| ss_3v6_cold, 100 C, 3.0 V | 2.235 / 0 |
+| ss_3v6_cold, 100 C, 3.0 V | 2.231 / 0 |
 | ss_3v6_cold, 100 C, 3.6 V | 2.644 / 0 |
-| ff_3v0_hot, -40 C, 3.0 V | 2.908 / 0 |
+| ff_3v0_hot, -40 C, 3.0 V | 2.909 / 0 |
 | ff_3v0_hot, -40 C, 3.6 V | 2.454 / 0 |
 | ff_3v0_hot, 100 C, 3.0 V | 1.663 / 0 |
-| ff_3v0_hot, 100 C, 3.6 V | 2.152 / 0 |
-| ss_3v0_hot, -40 C, 3.0 V | 4.113 / 0 |
+| ff_3v0_hot, 100 C, 3.6 V | 2.153 / 0 |
+| ss_3v0_hot, -40 C, 3.0 V | 4.114 / 0 |
 | ss_3v0_hot, -40 C, 3.6 V | 3.038 / 0 |
-| ss_3v0_hot, 100 C, 3.0 V | 2.235 / 0 |
+| ss_3v0_hot, 100 C, 3.0 V | 2.231 / 0 |
 | ss_3v0_hot, 100 C, 3.6 V | 2.644 / 0 |
-| ff_3v6_cold, -40 C, 3.0 V | 2.908 / 0 |
+| ff_3v6_cold, -40 C, 3.0 V | 2.909 / 0 |
 | ff_3v6_cold, -40 C, 3.6 V | 2.454 / 0 |
 | ff_3v6_cold, 100 C, 3.0 V | 1.663 / 0 |
-| ff_3v6_cold, 100 C, 3.6 V | 2.152 / 0 |
-| sf, -40 C, 3.0 V | 3.327 / 0 |
-| sf, -40 C, 3.6 V | failed: doAnalyses: TRAN:  Timestep too small; time = 6.83822e-07, timestep = 2.5e-20: trouble with xbias.xq1:npn13g2_nx_vbic-in |
+| ff_3v6_cold, 100 C, 3.6 V | 2.153 / 0 |
+| sf, -40 C, 3.0 V | 3.328 / 0 |
+| sf, -40 C, 3.6 V | 2.689 / 0 |
 | sf, 100 C, 3.0 V | 2.015 / 0 |
 | sf, 100 C, 3.6 V | 2.368 / 0 |
-| fs, -40 C, 3.0 V | 3.522 / 0 |
-| fs, -40 C, 3.6 V | failed: doAnalyses: TRAN:  Timestep too small; time = 7.19215e-07, timestep = 2.5e-20: trouble with xbias.xq1:npn13g2_nx_vbic-in |
+| fs, -40 C, 3.0 V | 3.523 / 0 |
+| fs, -40 C, 3.6 V | 2.76 / 0 |
 | fs, 100 C, 3.0 V | 1.719 / 0 |
-| fs, 100 C, 3.6 V | 2.409 / 0 |
-| res_wcs_cap_bcs, -40 C, 3.0 V | 3.556 / 0 |
+| fs, 100 C, 3.6 V | 2.41 / 0 |
+| res_wcs_cap_bcs, -40 C, 3.0 V | 3.557 / 0 |
 | res_wcs_cap_bcs, -40 C, 3.6 V | 2.839 / 0 |
 | res_wcs_cap_bcs, 100 C, 3.0 V | 2.371 / 0 |
-| res_wcs_cap_bcs, 100 C, 3.6 V | 2.535 / 0 |
-| res_bcs_cap_wcs, -40 C, 3.0 V | 3.268 / 0 |
-| res_bcs_cap_wcs, -40 C, 3.6 V | failed: doAnalyses: TRAN:  Timestep too small; time = 7.25418e-07, timestep = 2.5e-20: trouble with xbias.xq1:npn13g2_nx_vbic-in |
-| res_bcs_cap_wcs, 100 C, 3.0 V | 1.662 / 0 |
-| res_bcs_cap_wcs, 100 C, 3.6 V | 2.223 / 0 |
+| res_wcs_cap_bcs, 100 C, 3.6 V | 2.536 / 0 |
+| res_bcs_cap_wcs, -40 C, 3.0 V | 3.269 / 0 |
+| res_bcs_cap_wcs, -40 C, 3.6 V | 2.599 / 0 |
+| res_bcs_cap_wcs, 100 C, 3.0 V | 1.664 / 0 |
+| res_bcs_cap_wcs, 100 C, 3.6 V | 2.224 / 0 |
 
 ## swing
 

@@ -203,4 +203,8 @@ The first floor bench read VDDA after the phase's AC analysis and got 0 V, becau
 
 ## Op amp: more headroom for the cascode gate, not landed
 
-At slow_cold and 3.0 V the cascode gate's current source XMGS had 0.144 V of saturation margin and left saturation near 2.86 V of VDDA, because the NMOS diode XMGB above XMGA sits 1.6 V above the substrate and its body effect raises VG. We made XMGB a PMOS diode in a well of its own on VG (8u by 1u, XMGA 16u by 1u), which holds XMGS to about 2.57 V and XMCN to about 2.45 V at slow_cold, and took the pair's largest VCE from 1.24 to 1.10 V. A first drawing broke the well rules NW.e1 and NW.f1 (0.62 um), fixed by a larger well; the bandwidth deck's DC solution at slow_cold then needed guesses for E, VG, CP and CN; a bulk on VDDA instead of VG lifted VG with the supply and took VCE to 1.30 V at 3.6 V. On 8 seeds the floor fell from 2.60 to 2.45 V, and the op amp's own sign-off passed. With it, however, the start-up bench stopped at fast_hot and -40 C, at 0.79 us of the 1 us ramp at 3.0 V and at 768 us of the 1 ms ramp at 3.6 V, where the drawn core without it passes all twelve ends. The change was taken out, and the floor stays at 2.60 V. Below that floor the next limit is the NMOS-only input switch XNIN, whose drop under the pair's base current grows from 10 uV at 2.6 V to 284 uV at 2.45 V and 1.95 mV at 2.4 V.
+At slow_cold and 3.0 V the cascode gate's current source XMGS had 0.144 V of saturation margin and left saturation near 2.86 V of VDDA, because the NMOS diode XMGB above XMGA sits 1.6 V above the substrate and its body effect raises VG. We made XMGB a PMOS diode in a well of its own on VG (8u by 1u, XMGA 16u by 1u), which holds XMGS to about 2.57 V and XMCN to about 2.45 V at slow_cold, and took the pair's largest VCE from 1.24 to 1.10 V. A first drawing broke the well rules NW.e1 and NW.f1 (0.62 um), fixed by a larger well; the bandwidth deck's DC solution at slow_cold then needed guesses for E, VG, CP and CN; a bulk on VDDA instead of VG lifted VG with the supply and took VCE to 1.30 V at 3.6 V. On 8 seeds the floor fell from 2.60 to 2.45 V, and the op amp's own sign-off passed. With it, however, the start-up bench stopped at fast_hot and -40 C, at 0.79 us of the 1 us ramp at 3.0 V and at 768 us of the 1 ms ramp at 3.6 V, where the drawn core without it passes all twelve ends. The change was taken out. Without it the floor is 2.60 V on the draws of revision 746795f, where seed 1's calibration moved two codes at 2.55 V and read 434 uV at 3.0 V, and 2.45 V on the draws of the final netlist (make floor at revision cac351f), so the monitor's rows take the higher record. Below 2.45 V the limit is the NMOS-only input switch XNIN, whose drop under the pair's base current grows from 10 uV at 2.6 V to 284 uV at 2.45 V and 1.95 mV at 2.4 V.
+
+## Start-up bench: stops near 2.6 V at -40 C and 3.6 V
+
+With the hold nodes mended, the start-up bench still stopped on its 1 us ramp at -40 C and 3.6 V whenever the netlist changed a little: at three crossings (sf, fs, and tt with resistors bcs and capacitors wcs; make crossings at revision cac351f), with the op amp's trial PMOS diode at fast_hot, and with the planted start-up fault, which then gave no figure at two of its twelve ends and so was not caught (.ci/run of revision caa241b). The stops came at 0.68 to 0.79 us, near 2.4 to 2.6 V of VDDA, while the bias had not started yet and the unbiased op amp's output slewed up with VCM at about 7 V/us; no node had left the rails. With trtol=1 in the start-up deck, a tighter control of the time step, all 12 ends and all 32 crossing ends run through with the same start-up times to 1 ns (signoff sim startup at revision 28600bf), and with the planted fault every end misses the row (1000 us on at least one ramp at eleven ends, 38.5 us at the twelfth). Its 1 ms ramp now takes 0.5 us steps, which gave the same figures at a third of the time.
