@@ -20,11 +20,12 @@ SETTLE = "tran 100n 10u 9.8u 100n uic"
 
 # Each sample settles on its own draw inside its own run folder: a DC solution
 # at full supply from the fixture's starting guesses, then the same 10 us in
-# the reset state. Nothing is kept between runs. The DC solution failed on
-# about one sample in 60 at tt, a different one with each change of the
-# netlist, in gmin and source stepping alike; such a sample settles from its
-# own ramp from zero, which stopped on one sample in 60 at slow_cold (Design
-# failures, "Settling without shared state").
+# the reset state. Nothing is kept between runs. Before the fixture guessed
+# the whole bias cell, the DC solution failed on one sample in 60 at tt, a
+# different one with each change of the netlist, so a sample whose DC
+# solution fails settles from its own ramp from zero instead, which stopped
+# on one sample in 60 at slow_cold (Design failures, "Settling without shared
+# state").
 SETTLE_SAMPLE = "tran 100n 10u 9.8u 100n"
 # VCM comes from a stage on the same supply and rises with it
 RAMPED_SUPPLIES = ["VDDA VDDA 0 pwl(0 0 1u {vdd})", "VDDD VDDD 0 pwl(0 0 1u {vddd})"]
