@@ -169,7 +169,7 @@ The first CI run of this revision stopped in pytest after 27 s: the noise split'
 
 ## Up-shifters that powered up in either state
 
-The power-up transient of tt seed 2 stopped at 2.93 us while the supplies ramped, and the cause was in the up-shifters, not in the solver. With VDDD near 0.3 V neither pull-down of an lsup conducts, both cross-coupled loads pull their outputs up together, and the matched pair regenerates from its own mismatch near 0.8 V of VDDA. A scratch copy of the power-up deck that saved the shifter outputs showed T0's shifter settling in its set state and T6's outputs crossing at 2.45 us, and Newton then diverged. We made the cross pair unequal (XMP2 has eight times the W/L of XMP1, and XMNK is 1u by 1u), so OUTB leads from 0 V of supply in weak inversion as well, and XMP1 turns off before the pair has gain. On a 1 us ramp this was not enough, because the PMOS switch gates on OUT sit over wells at VDDA and lifted it with the ramp: the settling transient from zero stopped on 22 of 60 mismatch samples with T0's and FB's shifters flipped. A 54 fF MIM capacitor from each output to its reset rail holds them. In a deck of four shifters loaded with 4u by 0.5u PMOS gates, OUTB stayed above OUT for the whole ramp on 10 us, 1 us and 1 ms ramps and with VDDD held off, at tt, slow_cold, fast_hot and ff at -40 C, 3 to 20 seeds each. The fix adds no static current, and the set edge takes 10 to 27 ns (fall 2 to 5 ns).
+The power-up transient of tt seed 2 stopped at 2.93 us while the supplies ramped, and the cause was in the up-shifters, not in the solver. With VDDD near 0.3 V neither pull-down of an lsup conducts, both cross-coupled loads pull their outputs up together, and the matched pair regenerates from its own mismatch near 0.8 V of VDDA. A scratch copy of the power-up deck that saved the shifter outputs showed T0's shifter settling in its set state and T6's outputs crossing at 2.45 us, and Newton then diverged. We made the cross pair unequal (XMP2 has eight times the W/L of XMP1, and XMNK is 1u by 1u), so OUTB leads from 0 V of supply in weak inversion as well, and XMP1 turns off before the pair has gain. On a 1 us ramp this was not enough, because the PMOS switch gates on OUT sit over wells at VDDA and lifted it with the ramp: the settling transient from zero stopped on 22 of 60 mismatch samples with T0's and FB's shifters flipped (make settle-zero on a working copy with the unequal pair alone). A 54 fF MIM capacitor from each output to its reset rail holds them. In a scratch deck outside the repository, four shifters loaded with 4u by 0.5u PMOS gates, OUTB stayed above OUT for the whole ramp on 10 us, 1 us and 1 ms ramps and with VDDD held off, at tt, slow_cold, fast_hot and ff at -40 C, 3 to 20 seeds each. The fix adds no static current, and the set edge takes 10 to 27 ns (fall 2 to 5 ns).
 
 Two other fixes were tried and dropped. Always-on long-channel pull-ups and pull-downs (a PMOS with its gate on VSS on OUTB, an NMOS with its gate on VDDA on OUT) drew 18 uA a shifter at full supply at 3 x 0.5u by 4u, and at 0.5u by 40u their gate capacitance lifted OUT on a 10 us ramp, so every shifter came up set.
 
@@ -203,8 +203,12 @@ The first floor bench read VDDA after the phase's AC analysis and got 0 V, becau
 
 ## Op amp: more headroom for the cascode gate, not landed
 
-At slow_cold and 3.0 V the cascode gate's current source XMGS had 0.144 V of saturation margin and left saturation near 2.86 V of VDDA, because the NMOS diode XMGB above XMGA sits 1.6 V above the substrate and its body effect raises VG. We made XMGB a PMOS diode in a well of its own on VG (8u by 1u, XMGA 16u by 1u), which holds XMGS to about 2.57 V and XMCN to about 2.45 V at slow_cold, and took the pair's largest VCE from 1.24 to 1.10 V. A first drawing broke the well rules NW.e1 and NW.f1 (0.62 um), fixed by a larger well; the bandwidth deck's DC solution at slow_cold then needed guesses for E, VG, CP and CN; a bulk on VDDA instead of VG lifted VG with the supply and took VCE to 1.30 V at 3.6 V. On 8 seeds the floor fell from 2.60 to 2.45 V, and the op amp's own sign-off passed. With it, however, the start-up bench stopped at fast_hot and -40 C, at 0.79 us of the 1 us ramp at 3.0 V and at 768 us of the 1 ms ramp at 3.6 V, where the drawn core without it passes all twelve ends. The change was taken out. Without it the floor is 2.60 V on the draws of revision 746795f, where seed 1's calibration moved two codes at 2.55 V and read 434 uV at 3.0 V, and 2.45 V on the draws of the final netlist (make floor at revision cac351f), so the monitor's rows take the higher record. Below 2.45 V the limit is the NMOS-only input switch XNIN, whose drop under the pair's base current grows from 10 uV at 2.6 V to 284 uV at 2.45 V and 1.95 mV at 2.4 V.
+At slow_cold and 3.0 V the cascode gate's current source XMGS had 0.144 V of saturation margin and left saturation near 2.86 V of VDDA, because the NMOS diode XMGB above XMGA sits 1.6 V above the substrate and its body effect raises VG. We made XMGB a PMOS diode in a well of its own on VG (8u by 1u, XMGA 16u by 1u), which holds XMGS to about 2.57 V and XMCN to about 2.45 V at slow_cold, and took the pair's largest VCE from 1.24 to 1.10 V. A first drawing broke the well rules NW.e1 and NW.f1 (0.62 um), fixed by a larger well; the bandwidth deck's DC solution at slow_cold then needed guesses for E, VG, CP and CN; a bulk on VDDA instead of VG lifted VG with the supply and took VCE to 1.30 V at 3.6 V. On 8 seeds the floor fell from 2.60 to 2.45 V, and the op amp's own sign-off passed (make floor's bench and signoff run signoff/opamp.toml on a working copy with the change). With it, however, the start-up bench stopped at fast_hot and -40 C, at 0.79 us of the 1 us ramp at 3.0 V and at 768 us of the 1 ms ramp at 3.6 V, where the drawn core without it passes all twelve ends. The change was taken out. Without it the floor is 2.60 V on the draws of revision 746795f, where seed 1's calibration moved two codes at 2.55 V and read 434 uV at 3.0 V, and 2.45 V on the draws of the final netlist (make floor at revision cac351f), so the monitor's rows take the higher record. Below 2.45 V the limit is the NMOS-only input switch XNIN, whose drop under the pair's base current grows from 10 uV at 2.6 V to 284 uV at 2.45 V and 1.95 mV at 2.4 V.
 
 ## Start-up bench: stops near 2.6 V at -40 C and 3.6 V
 
 With the hold nodes mended, the start-up bench still stopped on its 1 us ramp at -40 C and 3.6 V whenever the netlist changed a little: at three crossings (sf, fs, and tt with resistors bcs and capacitors wcs; make crossings at revision cac351f), with the op amp's trial PMOS diode at fast_hot, and with the planted start-up fault, which then gave no figure at two of its twelve ends and so was not caught (.ci/run of revision caa241b). The stops came at 0.68 to 0.79 us, near 2.4 to 2.6 V of VDDA, while the bias had not started yet and the unbiased op amp's output slewed up with VCM at about 7 V/us; no node had left the rails. With trtol=1 in the start-up deck, a tighter control of the time step, all 12 ends and all 32 crossing ends run through with the same start-up times to 1 ns (signoff sim startup at revision 28600bf), and with the planted fault every end misses the row (1000 us on at least one ramp at eleven ends, 38.5 us at the twelfth). Its 1 ms ramp now takes 0.5 us steps, which gave the same figures at a third of the time.
+
+## Datasheet: supply rejection without an operating point at slow_cold
+
+After the up-shifters and DL were changed, `make datasheet` stopped at slow_cold: the supply-rejection deck (normal operation at 0 dB, DC solution straight from the fixture's guesses, with ngspice's transient fallback off) no longer converged, with or without the fixture's new guesses for the bias cell, and with the swing deck's guesses for the op amp's inner nodes added as well. The cause is not found. The datasheet's characteristics tables therefore stay those of revision 87eca2d, say so, and stand in signoff/pending; its supply monitor table was written from the CI run of revision 28600bf.
